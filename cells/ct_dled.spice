@@ -1,0 +1,71 @@
+.subckt ct_dled iin sum tap1 tap2 tap3 byp bypb vbp vbn vdd vss
+
+* input diode, wide-swing cascode, gm/ID 7 at 1.42 mA
+xmd iin_s iin vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=8 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcd iin vcn iin_s vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* direct copy, k = 1/2, sinks from sum
+xmo sum_s gdd vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmco sum vcn sum_s vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* delayed copy, k = 1/2, a separate instance so that it mismatches the direct one
+xml pd_s gdl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=4 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcl pd vcn pd_s vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* inverting mirror 1:1, lvt at L = 0.5, mains at gm/ID 6 and cascodes at 8; wide-swing on both sides so that both mains see
+* the same vsd at any current; every cascode well on its own source
+xmp pd_m pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcp pd vcp pd_m pd_m sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmq ps_out pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcq sum vcp ps_out ps_out sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* nmos cascode bias: a cascode-density diode plus 0.35 V
+xmbn vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrbn vcn vcn_d vss sky130_fd_pr__res_high_po w=0.35 l=33.5
+xmbnd vcn_d vcn_d vss vss sky130_fd_pr__nfet_01v8 w=1.7 l=0.25 ad=0.49 as=0.49 pd=3.98 ps=3.98
+xcbn vcn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* pmos cascode bias: a cascode-density diode plus 0.4 V below vdd, decoupled to vdd
+xmbp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrbp vcp_d vcp vss sky130_fd_pr__res_high_po w=0.35 l=38
+xmbpd vcp_d vcp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 ad=0.99 as=0.99 pd=7.38 ps=7.38
+xcbp vdd vcp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* direct gate through a replica of the delayed gate's switch and resistor, plus the mirror's delay
+xsdn iin vdd rd vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xsdp iin vss rd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xrd rd gdd vss sky130_fd_pr__res_high_po w=5.73 l=3
+* 0.35 pF stands for the inverting mirror's lag, so that code 0 reads 0.05 to 0.2 ns over the corners
+xcd gdd vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+
+* delayed gate: the same switch and resistor, then the code's capacitor
+* capacitors from the delay table of size_dled.py: 0.35, 0.55 and 0.75 ns at tt; switches sized to them
+xsln iin bypb rl vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xslp iin byp rl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xrl rl gdl vss sky130_fd_pr__res_high_po w=5.73 l=3
+xc1 gdl nc1 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xs1 nc1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xc2 gdl nc2 sky130_fd_pr__cap_mim_m3_1 w=22.8 l=22.8
+xs2 nc2 tap2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
+xc3 gdl nc3 sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6
+xs3 nc3 tap3 vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
+
+* disabled path: 500 kOhm and 4.4 pF, about 2.2 us, so the delayed copy carries only the mean
+xrbig iin gdl vss sky130_fd_pr__res_high_po w=0.35 l=478
+xcbig gdl nbig sky130_fd_pr__cap_mim_m3_1 w=46 l=46
+xsbig nbig byp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wiring
+cw0 iin vss 40f
+cw1 gdl vss 20f
+cw2 pd vss 30f
+cw3 sum vss 30f
+cw4 iin_s vss 5f
+cw5 sum_s vss 5f
+cw6 pd_s vss 5f
+cw8 ps_out vss 10f
+cw12 pd_m vss 10f
+cw9 gdd vss 10f
+cw10 rd vss 5f
+cw11 rl vss 5f
+.ends ct_dled

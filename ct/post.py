@@ -1,0 +1,157 @@
+"""Figures of the plain bench decks, from the files that each deck writes into its run folder.
+
+Run by signoff after a deck as ``python3 -m ct.post BENCH`` in the run folder; prints
+``name = value`` lines.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ct import measure, wrdata
+
+VO = "v(xchannel.vo)"
+BASE = (5e-9, 9.9e-9)
+CELL_TIME = 10e-9
+
+
+def folder():
+    return Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def table(name, *need):
+    return wrdata.read(folder() / name, need)
+
+
+def transimpedance(name="rt.txt"):
+    """R_T: |vo| for 1 A into in at 1 MHz with the delay path disabled."""
+    data = table(name, VO)
+    return float(abs(measure.ac_at(data[data.scale], data[VO], 1e6)))
+
+
+def cancel():
+    rt = transimpedance()
+    on, off = table("on.txt", VO), table("off.txt", VO)
+    std_on = measure.window_std(on[on.scale], on[VO], 50e-9, 250e-9)
+    std_off = measure.window_std(off[off.scale], off[VO], 50e-9, 250e-9)
+    return {"ratio": std_on / std_off, "rms_on_ua": std_on / rt * 1e6, "rms_off_ua": std_off / rt * 1e6,
+            "rt_ohm": rt}
+
+
+def delay():
+    direct = table("direct.txt", VO)
+    time = direct[direct.scale]
+    reference = measure.half_peak_time(time, direct[VO], *BASE, CELL_TIME)
+    delays = []
+    for code in range(4):
+        run = table(f"code{code}.txt", VO)
+        combined = np.interp(time, run[run.scale], run[VO])
+        delayed = measure.half_peak_time(time, direct[VO] - combined, *BASE, CELL_TIME)
+        delays.append((delayed.time - reference.time) * 1e9)
+    figures = {f"d{code}_ns": value for code, value in enumerate(delays)}
+    figures["step_min_ns"] = measure.step_min(delays)
+    return figures
+
+
+def input():
+    data = table("zin.txt", "v(in)")
+    return {"zin_ohm": abs(measure.ac_at(data[data.scale], data["v(in)"], 10e6))}
+
+
+MOS_PARTS = {"1overf", "id", "igb", "igd", "igs", "rbdb", "rbpb", "rbpd", "rbps", "rbsb", "rd", "rg", "rs"}
+NOISE_GROUPS = {"conveyor_ua": ("xconveyor",), "sum_ua": ("xdled", "xtia", "xdac"), "sensor_ua": ("xsipm",)}
+
+
+def device_totals(names):
+    """Names of each device's whole output noise in an ngspice noise plot, leaving out its parts."""
+    totals = []
+    for name in names:
+        if name.startswith("onoise.") and name.rsplit(".", 1)[-1] not in MOS_PARTS:
+            totals.append(name)
+        elif name.startswith("onoise_r.") and not name.endswith(("_1overf", "_thermal")):
+            totals.append(name)
+    return totals
+
+
+def noise_shares(spectrum, peak, groups=NOISE_GROUPS):
+    """Input-referred rms of each group of devices, in uA: its integrated output noise over the peak."""
+    freq = spectrum[spectrum.scale]
+    totals = device_totals(list(spectrum))
+    shares = {}
+    for figure, keys in groups.items():
+        names = [name for name in totals if any(f".{key}." in name for key in keys)]
+        if not names:
+            raise wrdata.WrdataError(f"{spectrum.path}: no noise contribution of {', '.join(keys)}")
+        power = sum(np.trapezoid(spectrum[name], freq) for name in names)
+        shares[figure] = float(np.sqrt(power) / peak * 1e6)
+    return shares
+
+
+def noise():
+    transfer = table("transfer.txt", VO)
+    peak = float(np.max(np.abs(transfer[VO])))
+    spectrum = wrdata.read(folder() / "spectrum.txt", ("onoise_spectrum",), repeated_scale=True)
+    total = np.trapezoid(spectrum["onoise_spectrum"], spectrum[spectrum.scale])
+    figures = {"in_rms_ua": float(np.sqrt(total) / peak * 1e6), "peak_ohm": peak}
+    figures.update(noise_shares(spectrum, peak))
+    return figures
+
+
+def supply():
+    rt = transimpedance()
+    data = table("supply.txt", VO, "v(xchannel.xcore.vbl)")
+    difference = data[VO] - data["v(xchannel.xcore.vbl)"]
+    peak = measure.peak_deviation(data[data.scale], difference, 10e-9, 29e-9, 30e-9, 130e-9)
+    return {"peak_ua": peak / rt * 1e6, "rt_ohm": rt}
+
+
+def power():
+    data = table("power.txt", "i(vdd)")
+    current = -measure.window_mean(data[data.scale], data["i(vdd)"], 5e-9, 20e-9)
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    return {"mw": current * vdd * 1e3, "ma": current * 1e3}
+
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from the voltage and the current injection ratios at one break."""
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def loop_gain(name, driving, driven, probe):
+    """Loop gain at a break with a series probe source (1 V, then 0 V beside a 1 A shunt source)."""
+    voltage = table(f"{name}_v.txt", driving, driven, probe)
+    current = table(f"{name}_i.txt", driving, driven, probe)
+    voltage_ratio = -voltage[driving] / voltage[driven]
+    current_ratio = -current[probe] / (current[probe] + 1)
+    return voltage[voltage.scale], middlebrook(voltage_ratio, current_ratio)
+
+
+def stability():
+    figures = {}
+    for name, driving, driven, probe in (("conveyor", "v(in)", "v(ins)", "i(vconveyor)"),
+                                         ("tia", "v(vo)", "v(fb)", "i(vtia)")):
+        freq, gain = loop_gain(name, driving, driven, probe)
+        margin = measure.phase_margin(freq, gain)
+        figures[f"{name}_pm_deg"] = margin.degrees
+        figures[f"{name}_crossover_mhz"] = margin.crossover / 1e6
+    return figures
+
+
+BENCHES = {"cancel": cancel, "delay": delay, "input": input, "noise": noise, "supply": supply,
+           "power": power, "stability": stability}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m ct.post {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    for name, value in BENCHES[argv[0]]().items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

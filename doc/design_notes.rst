@@ -1,0 +1,91 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was designed, its cause and its fix. The runs
+named are the sizing scripts and the benches at the corner given.
+
+Inverting mirror gain error of 6 %
+----------------------------------
+
+The first inverting mirror was a wide-swing cascode of pfet_01v8_lvt at L = 0.35, with the input
+cascode's well on vdd. At tt its output carried 756 uA against 712 uA at its input, a 6 % gain error
+and about 50 uA of residual current at ``sum``. The input cascode had a body effect that the output
+cascode (well on its own source) had not, and at L = 0.35 the drain-induced barrier lowering moved
+both cascodes' Vsg with their different Vsd. The fix is a plain diode at the input, an output
+cascode biased by a replica stack of a main and a cascode device at the same density, and L = 0.5
+for all four. The residual at tt fell to 6.5 uA (0.9 %), which the DAC pedestal covers.
+
+Mirror gain error at MIP currents
+---------------------------------
+
+After the first fix the inverting mirror's output cascode took its gate from a replica biased at
+the nominal current. Above it, the output main's Vsd fell while the diode's rose, so the delayed
+copy lost 5 to 7 % of gain against the direct one. At delay code 2 a MIP then held ``vo`` 150 to
+190 mV above the baseline for 70 ns after its peak, and at delay code 0 the first of two MIPs
+100 ns apart kept ``vo`` above ``vbl`` until the second, which gave one firing instead of two. A DC
+sweep of the input current with the delay path enabled, which should leave ``vo`` where it is,
+moved it by 93 mV for each mA. The mirror is now a wide-swing cascode on both sides, every cascode
+well on its own source, the mains at gm/ID 6 so that they keep 0.4 V of Vsd, and the NMOS cascodes
+three times wider so that their Vgs rises less with the current. The sweep now moves ``vo`` by
+48 mV at most up to 3.5 mA, and two MIPs at code 0 give two firings at tt. Above about 3.5 mA the
+conveyor's common gate and the inverting mirror's diode run out of headroom, which the MIP's
+peak reaches for a few ns.
+
+Pedestal below the residual
+---------------------------
+
+With the wide-swing inverting mirror the residual of the mirror pair turned into about 3.6 uA
+into ``sum`` at tt, and the 2.5 uA pedestal left the baseline at DAC code 0 already 10.8 mV below
+``vbl``. At delay code 0, where one p.e. is 0.13 mV, no code then reached a threshold under
+82 p.e. The pedestal is now 6.5 uA.
+
+Code 0 p.e. taken from the wrong lobe
+-------------------------------------
+
+The single-cell response at delay code 0 is a short positive lobe and a longer negative one, and
+the first timing command took the p.e. from the larger excursion, which was negative, and stopped.
+The discriminator fires on the positive lobe, so the p.e. is now the largest rise above the
+baseline after the cell.
+
+Code 0 delay of 0.61 ns
+-----------------------
+
+The first delay network was a three-section RC ladder tapped into the delayed gate. Code 0 read
+0.61 ns against the 0.25 ns limit and code 1 added 0.92 ns, because every tap loaded the ladder's
+first node with the rest of the ladder, and the inverting mirror added its own lag to the delayed
+copy only. The delayed gate now has one switch and resistor and a switched capacitor for each code,
+and the direct gate has the same switch and resistor and a capacitor that stands for the mirror's
+lag. The capacitors come from the delay table of ``sizing/size_dled.py``.
+
+Gate resistors as a noise source
+--------------------------------
+
+With 4 um switches and 1 kOhm resistors in the two gate paths, the noise bench at ss_hot read
+5.9 uA, and the switches and resistors were five of the ten largest contributors: their thermal
+noise at a gate is turned into current by the 4 mS of the mirror outputs. Switches four times wider,
+resistors four times wider and capacitors about four times larger keep the delays and brought the
+figure to 5.1 uA.
+
+Auxiliary amplifier noise and supply coupling
+---------------------------------------------
+
+The auxiliary pair at 0.45 mA a side gave 3.9 uA of the noise figure at ss_hot on its own. Doubling
+its current (0.9 mA a side, compensation capacitor scaled with it) brought the total to 4.2 uA and
+the conveyor's share to 3.0 uA, for about 1.6 mW. The mirror load of the pair also couples the
+supply into the common gate's gate: 20 mV on vdd reads 13 to 15 uA at the input, against the 2 uA
+limit. Longer load devices (L = 1) changed it by less than 10 %, so the coupling is not the loads'
+output conductance alone. Both rows stay open.
+
+Transient time of the threshold DAC
+-----------------------------------
+
+With every unit current source of the DAC as its own instance (96 devices), a 250 ns record of the
+channel took about 2.9 minutes on one thread, of which the DAC took about a third. Each DAC cell's
+source is now one device of the cell's total width in as many fingers, which spreads by mismatch as
+that many units do, and the record took about 2.1 minutes.
+
+The rest of the time went into the train. As a pwl source its 12,500 corners are breakpoints, and
+ngspice took about 4.4 time points for each. The trains are now played by XSPICE filesource, which
+sets no breakpoints, with the step capped at the 20 ps bin. On the MIP record at tt this moved
+``vo`` by at most 0.26 mV (0.3 p.e.) and the firing by 0.2 ps against the pwl form, and the record
+with the logic's transistors takes 47 s on one thread.

@@ -89,3 +89,31 @@ ngspice took about 4.4 time points for each. The trains are now played by XSPICE
 sets no breakpoints, with the step capped at the 20 ps bin. On the MIP record at tt this moved
 ``vo`` by at most 0.26 mV (0.3 p.e.) and the firing by 0.2 ps against the pwl form, and the record
 with the logic's transistors takes 47 s on one thread.
+
+Attempts on the rows still open
+-------------------------------
+
+Each attempt below was run at the corner named, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Attempt
+     - Result
+   * - noise (ss_hot)
+     - 1: gate switches and resistors of the DLED four times lower in impedance, capacitors four
+       times larger
+     - 5.9 to 5.1 uA
+   * - noise (ss_hot)
+     - 2: auxiliary pair current doubled to 0.9 mA a side, compensation scaled with it
+     - 5.1 to 4.2 uA
+   * - supply_coupling (tt)
+     - 1: auxiliary mirror load at L = 1 in place of L = 0.5
+     - 0.63 to 0.58 V/V at 40 MHz from vdd to v(vo) - v(vbl) in a block run, under 10 %
+   * - supply_coupling (tt)
+     - 2: compensation capacitor on the common gate's gate 3.4 times larger (not kept)
+     - no change at 40 MHz, lower above it; the coupling is not a capacitive division at that node
+   * - function_code0 (ss_cold)
+     - 1: NMOS cascodes of the mirror pair at L = 0.5 in place of 0.25 (not kept)
+     - the DC residual for 1 mA more input fell from 7.4 to 6.8 mV at ss_cold, too little to matter

@@ -113,3 +113,81 @@ and the case stands in ``signoff/pending``.
 
 Checked and not faults: the power arithmetic, the conveyor's phase margin with the bench SiPM, the
 code-3 cancellation ratio and the delay_lowest arithmetic.
+
+Review of the amended plan
+--------------------------
+
+The first cut changed the plan in eight places: the loop-breaking pins ``ins`` and ``fb``, a delay
+network of switched capacitors with a matching direct gate, wide-swing cascodes in both mirrors, a
+stronger auxiliary pair, a 6.5 uA pedestal, a three-stage discriminator whose hysteresis is removed
+by a timer, the p.e. taken from the positive lobe, and trains played by filesource. A reviewer with
+no part in the design read only the requirements, the plan and these changes, worked the cases by
+hand and with short runs of its own, and reported the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - A1
+     - The auxiliary pair at 0.9 mA a side gives 2.4 to 2.5 nV/sqrt(Hz) at ``in`` at ss_hot, with
+       the kit's excess channel noise and 1/f noise, which reads 3.6 to 3.8 uA in the row's terms.
+     - breaks noise
+     - None yet: one input device of about 30 mS with a small reference side needs about 2 mA,
+       which the power row cannot give without savings elsewhere. The noise row stays open.
+     - ``noise`` bench, ``conveyor_ua`` (3.0 uA at ss_hot); pending.
+   * - A2
+     - The switches and resistors in the two output gates add 1.3 to 1.65 uA in the row's terms,
+       on top of 2.6 to 3.2 uA from the mirror outputs.
+     - breaks noise
+     - Partly done: the gate paths were made four times lower in impedance (5.9 to 5.1 uA). Lower
+       still, with larger capacitors and mirror outputs at L of 1 or more, is left open.
+     - ``noise`` bench, ``sum_ua`` (2.9 uA at ss_hot); pending.
+   * - A3
+     - A plain RC timer spreads 1.9 to 1 between ss_hot and ff_cold, wider than the 25 to 40 ns
+       hold window.
+     - breaks disc_hold
+     - The timer carries a small always-on PMOS pull-up that narrows the spread to 26 to 39 ns.
+       The margin is about 1 ns at both ends, so a timer charged from a current mirrored off
+       ``ibias`` is the next step.
+     - ``disc`` bench, project row ``disc_hold`` at every corner.
+   * - A4
+     - A transmission gate of regular devices at the 0.88 V diode node reaches 3 kOhm at ss_cold,
+       which would push the code-3 cancellation ratio to 0.5.
+     - breaks cancellation at ss_cold
+     - The gates pair a 16 um nfet_01v8 with a 16 um pfet_01v8_lvt, whose Vsg of 0.88 V keeps it
+       on at ss_cold. The worst ratio is 0.39 at ss_cold.
+     - ``cancel`` and ``delay`` benches at every corner.
+   * - A5
+     - The fixed-bias wide-swing NMOS mirror squeezes its mains as the current rises, so
+       ``iout`` passes ``in`` less 0.15 V at about 3 mA and the common gate loses its headroom;
+       the MIP's cancelled pulse then lacks its undershoot.
+     - breaks the 0 to 6 mA input range
+     - Partly done: cascodes three times wider move the limit to about 3.5 mA, which a MIP's peak
+       passes for a few ns. Every function and timing row holds at every corner. A cascode bias
+       that tracks the diode node is left open.
+     - ``timing`` and ``twomip`` benches; the datasheet states the limit.
+   * - A6
+     - If the two-MIP bench kept the code chosen at delay code 2, the first MIP at code 0 would not
+       fire.
+     - breaks function_code0
+     - Already handled: the bench measures the p.e. and the code at delay code 0 and prints
+       ``thr_pe``.
+     - ``twomip`` bench.
+   * - A7
+     - With ``amplstep=true`` filesource delivers 21 to 27 fC for a 24 fC cell, depending on where
+       the steps fall.
+     - breaks timing_threshold
+     - Already handled: ``amplstep=false`` with the samples at the bin centres.
+     - pytest ``test_filesource_delivers_one_cell_charge``.
+
+Checked and not faults: the CPU time of a 250 ns record, the conveyor's phase margin with the bench
+SiPM, the ``in`` level against the bias source's headroom, the power sum, the residual against the
+pedestal, the discriminator's operating point and the probes' placement. Note that without the
+sensor, with 1 to 5 pF on ``in``, the conveyor's margin falls to 12 to 43 degrees. The channel is
+used only with the sensor, and the input bench is an AC analysis, which reads the impedance either
+way.

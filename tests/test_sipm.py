@@ -102,3 +102,28 @@ wrdata anode.txt i(vsense)
     mean = window_mean(t, anode, 50e-9, 250e-9)
     assert mean == pytest.approx(1.32e-3, rel=0.02)
     assert mean == pytest.approx(window_mean(times, source, 50e-9, 249.99e-9), rel=0.01)
+
+
+def test_filesource_delivers_one_cell_charge(ngspice, tmp_path):
+    # filesource sets no breakpoints, so the step cap alone must keep the cell's 24 fC
+    trains.write_all(tmp_path)
+    deck = f"""one cell through the train source
+.include {tmp_path / "single.spice"}
+vcathode cathode 0 0
+vsense cell 0 0
+xtrain cathode cell ct_train_single
+.control
+set wr_singlescale
+set wr_vecnames
+save i(vsense)
+tran 20p 40n 0 20p
+wrdata cell.txt i(vsense)
+.endc
+.end
+"""
+    run(ngspice, tmp_path, deck)
+    table = wrdata.read(tmp_path / "cell.txt")
+    t, current = table["time"], table["i(vsense)"]
+    level = window_mean(t, current, 2e-9, 9.9e-9)
+    charge = (window_mean(t, current, 9.9e-9, 12e-9) - level) * 2.1e-9
+    assert charge * 1e15 == pytest.approx(24.03, rel=0.02)

@@ -15,8 +15,8 @@ gm/ID and delay tables that ngspice generates.
                                                                    | tap, bypass and DAC selects
  SiPM  in  +-------------+ iout +----------------------------+ sum +--------+ vo  +---------+
  anode --->| ct_conveyor |----->| ct_dled                    |---->| ct_tia |---->| ct_disc |--> hit
-           | regulated   |      | NMOS mirror pair, k = 1/2  |  ^  | Rf, Cf | vbl | 2 stages|
-           | PMOS CG     |      | direct copy sinks from sum |  |  +--------+---->| hyst.   |
+           | regulated   |      | NMOS mirror pair, k = 1/2  |  ^  | Rf, Cf | vbl | preamp,|
+           | PMOS CG     |      | direct copy sinks from sum |  |  +--------+---->| timed   |
            +-------------+      | delayed copy: RC, then a   |  |                 +---------+
                                 | PMOS mirror sources it     |  +-- ct_dac (6 bits into sum)
                                 +----------------------------+
@@ -53,7 +53,8 @@ covers every corner (tt, ss_hot, ss_cold, ff_cold); `doc/datasheet.rst` gives ea
 
 The longest transient, a 250 ns record of the whole channel with the logic's transistors, takes
 47 s on one thread. The whole `signoff run` took 8.4 minutes on this machine's 8 cores, and
-`.ci/run` CI_TIME.
+`.ci/run` took 12.8 minutes in a clean clone (pytest 28 s, then the sign-off run) while another job
+shared the machine.
 
 ## Use
 
@@ -81,7 +82,7 @@ which CI prints.
 | rtl/ | ct_ctrl in SystemVerilog and the script that synthesises it to a SPICE netlist |
 | benches/ | ngspice decks, the bench SiPM and the pin drivers |
 | ct/ | trains, measurements and the timing bench command (Python) |
-| sizing/ | gm/ID and delay tables from ngspice and the scripts that size from them |
+| sizing/ | gm/ID and delay tables from ngspice (`make sizing`) and the scripts that size from them, run from that folder |
 | signoff/ | the configuration, the copy of the locked limits, and the open items |
 | tests/ | pytest cases and their inputs |
 | doc/ | datasheet, design review, design notes |

@@ -15,7 +15,7 @@ gm/ID and delay tables that ngspice generates.
                                                                    | tap, bypass and DAC selects
  SiPM  in  +-------------+ iout +----------------------------+ sum +--------+ vo  +---------+
  anode --->| ct_conveyor |----->| ct_dled                    |---->| ct_tia |---->| ct_disc |--> hit
-           | regulated   |      | NMOS mirror pair, k = 1/2  |  ^  | Rf, Cf | vbl | preamp,|
+           | regulated   |      | NMOS mirror pair, k = 1/2  |  ^  | Rf, Cf | vbl | 3 stages|
            | PMOS CG     |      | direct copy sinks from sum |  |  +--------+---->| timed   |
            +-------------+      | delayed copy: RC, then a   |  |                 +---------+
                                 | PMOS mirror sources it     |  +-- ct_dac (6 bits into sum)

@@ -52,9 +52,8 @@ covers every corner (tt, ss_hot, ss_cold, ff_cold); `doc/datasheet.rst` gives ea
 | disc_delay, disc_hold, disc_input (own rows) | 1.5 ns, 25 to 40 ns, 50 fF | 1.05 ns, 32.0 ns, 45.1 fF | met |
 
 The longest transient, a 250 ns record of the whole channel with the logic's transistors, takes
-47 s on one thread. The whole `signoff run` took 8.4 minutes on this machine's 8 cores, and
-`.ci/run` took 12.8 minutes in a clean clone (pytest 28 s, then the sign-off run) while another job
-shared the machine.
+47 s on one thread. The whole `.ci/run` took 8.2 minutes in a clean clone on this machine's 8 cores
+(pytest 29 s, then the sign-off run).
 
 ## Use
 

@@ -242,3 +242,7 @@ Above about 3.5 mA of input current the common gate and the inverting mirror's d
 headroom, which the peak of a MIP reaches for a few ns. The DC residual of the mirror pair moves
 by 7 to 26 mV at ``vo`` when the input current rises by 1 to 1.5 mA at the slow corners, which is
 less than one code-2 threshold but more than 60 p.e. at delay code 0.
+
+The benches drive every code pin from an ideal level through 1 kOhm and hold it for the whole run,
+so no pin edge occurs during a record; the response of the channel to a code change is not yet
+simulated.

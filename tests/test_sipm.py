@@ -126,4 +126,4 @@ wrdata cell.txt i(vsense)
     t, current = table["time"], table["i(vsense)"]
     level = window_mean(t, current, 2e-9, 9.9e-9)
     charge = (window_mean(t, current, 9.9e-9, 12e-9) - level) * 2.1e-9
-    assert charge * 1e15 == pytest.approx(24.03, rel=0.02)
+    assert charge == pytest.approx(trains.CELL_CHARGE, rel=0.02)

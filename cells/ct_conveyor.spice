@@ -1,27 +1,59 @@
 .subckt ct_conveyor in ins iout vri vbp vbn vdd vss
 
-* common gate, lvt for headroom above iout, well on in against supply coupling
+* common gate, well on in
 xmcg iout g in in sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=36 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* common-gate bias, 0.1 mA from vbp
+* common-gate bias
 xmib in vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* auxiliary amplifier: nmos pair at gm/ID 15, 0.45 mA a side, sensing in through its own kelvin pin ins
-xma1 g ins tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xma2 dm vri tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* auxiliary pair, ins is the kelvin sense of in
+xma1 f1 ins tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xma2 f2 vri tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmat tail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=36 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* mirror load at gm/ID 6 to keep its noise share low
-xml1 g dm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=28 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xml2 dm dm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 m=28 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* fold sources
+xmf1 f1 vfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=21 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmf2 f2 vfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=21 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* dominant pole of the regulation loop, sets the crossover near 60 MHz with the sensor
+* fold cascodes
+* The gates sit on a ground-referenced level and the wells on the fold nodes, so that no node
+* around g follows vdd. Whatever the fold sources inject reaches g from both sides and cancels.
+xmc1 g vcf f1 f1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmc2 dn vcf f2 f2 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* nmos mirror load
+xmn1 g dn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmn2 dn dn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+
+* fold source bias, decoupled to vdd
+xmfs vfb vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmfd vfb vfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcfb vdd vfb sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* cascode and clamp bias, filtered to vss
+xmcs ncl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrcl ncl ncf vss sky130_fd_pr__res_high_po w=0.35 l=52
+xrcf ncf vss vss sky130_fd_pr__res_high_po w=0.35 l=81
+xccl ncl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xrcff ncf vcf vss sky130_fd_pr__res_high_po w=0.35 l=95
+xccf vcf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* floor on g
+* When a MIP drives the common gate into triode, the loop would pull g to vss and then take tens
+* of ns to come back. The clamp holds g near 0.4 V, where the common gate still carries 3.5 mA.
+xmcl vdd ncl g vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* dominant pole of the regulation loop
 xcc g vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wiring
 cw0 g vss 20f
 cw1 tail vss 10f
-cw2 dm vss 10f
-cw3 in vss 50f
-cw4 iout vss 30f
+cw2 f1 vss 10f
+cw3 f2 vss 10f
+cw4 dn vss 5f
+cw5 in vss 50f
+cw6 iout vss 30f
+cw7 vfb vss 5f
+cw8 ncl vss 5f
 .ends ct_conveyor

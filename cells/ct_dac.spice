@@ -98,9 +98,10 @@ xb0off vss b0 b0mid b0mid sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.
 cwb0src b0src vdd 1f
 cwb0mid b0mid vss 1f
 
-* pedestal, 6 uA from vbn at Vds = 0.75 V, L = 2 as for the sink: it covers the mirror pair's
-* residual of about 3.6 uA into sum at tt and still puts code 0 about 10 p.e. above the baseline
-xmped sum vbn vss vss sky130_fd_pr__nfet_01v8 w=2.23 l=2 ad=0.65 as=0.65 pd=4.92 ps=4.92
+* pedestal, 18 uA from vbn
+* It must exceed the mirror pair's residual into sum, which runs from 3 uA (ss_cold) to 26 uA
+* (ff, 85 C), so that code 0 stays under 60 p.e. at every corner and crossing.
+xmped sum vbn vss vss sky130_fd_pr__nfet_01v8 w=5.45 l=2 ad=1.58 as=1.58 pd=11.48 ps=11.48
 
 * wiring
 cwsum sum vss 10f

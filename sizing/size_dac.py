@@ -20,7 +20,7 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 RESISTOR = "sky130_fd_pr__res_high_po"
 
 LSB = 1e-6
-PEDESTAL = 2.5e-6
+PEDESTAL = 18e-6
 BIAS_CURRENT = 20e-6
 BIAS_LENGTH = 1.0
 # at L = 2 the sinks stay within 11 % of target over the corners, a narrow L = 1 device within 18 %
@@ -124,7 +124,7 @@ def size_source(corners):
 
 def size_nmos(corners, target, vds, label):
     """Width at SINK_L for the target current at tt, and the current it then carries at each corner."""
-    widths = np.round(np.arange(0.42, 3.01, 0.02), 2)
+    widths = np.round(np.arange(0.42, 8.01, 0.02), 2)
     devices = {f"n{k}": f"drain vbn 0 0 {NFET} w={w} l={SINK_L} {area(w)}" for k, w in enumerate(widths)}
     results = {corner: sweep(corner, devices, f"vdrain drain 0 {vds}") for corner in corners}
     currents = {corner: [result[f"n{k}"]["id"] for k in range(len(widths))] for corner, result in results.items()}

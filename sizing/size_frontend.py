@@ -1,42 +1,79 @@
 """Sizes of the conveyor, the DLED core and the TIA from the gm/ID tables (typical corner)."""
 
-from lookup import at_gmid, width_for
+import re
+from pathlib import Path
+
+from lookup import at_gmid
+
+CELLS = Path(__file__).resolve().parent.parent / "cells"
 
 DARK = 1.32e-3
 BIAS = 0.1e-3
 K = 0.5
+VBN_DENSITY = 5e-6
+
+AUX_TAIL = 1.8e-3
+FOLD_SOURCE = 1.05e-3
+FOLD = FOLD_SOURCE - AUX_TAIL / 2
+
+TIA_TAIL = 1.0e-3
+TIA_RATIO = 20
 
 
-def row(block, device, kind, length, gmid, current, unit=10.0):
+def cell_width(cell, device):
+    """Total width and length of one instance in cells/CELL.spice."""
+    text = (CELLS / f"{cell}.spice").read_text()
+    match = re.search(rf"^{device}\s.*$", text, re.M)
+    if not match:
+        raise KeyError(f"{device} is not in cells/{cell}.spice")
+    values = dict(re.findall(r"(\w+)=([\d.]+)", match[0]))
+    return float(values["w"]) * float(values.get("m", 1)), float(values["l"])
+
+
+def compare(cell, device, width, length):
+    held, held_length = cell_width(cell, device)
+    if abs(held - width) < 0.01 and held_length == length:
+        return "as in cells/"
+    return f"cells/ holds W={held:g} L={held_length:g}"
+
+
+def row(cell, device, kind, length, gmid, current, unit=10.0):
     point = at_gmid(kind, "tt", length, gmid)
-    width = current / point["id"]
-    fingers = max(1, round(width / unit))
-    print(f"{block:10} {device:8} {kind:9} L={length:<5} gm/ID={gmid:<4} I={current * 1e6:7.1f} uA "
-          f"W={width:7.1f} um ({fingers} x {unit:g}) vgs={point['vgs']:.3f} vdsat={point['vdsat']:.3f} "
-          f"ft={point['ft_ghz']:.1f} GHz gm/gds={point['gain']:.0f}")
+    fingers = max(1, round(current / point["id"] / unit))
+    width = fingers * unit
+    print(f"{cell:12} {device:10} {kind:9} L={length:<5} gm/ID={gmid:<4} I={current * 1e6:7.1f} uA "
+          f"W={width:6.1f} um ({fingers} x {unit:g}) vgs={point['vgs']:.3f} vdsat={point['vdsat']:.3f} "
+          f"ft={point['ft_ghz']:.1f} GHz gm/gds={point['gain']:.0f}  {compare(cell, device.split('/')[0], width, length)}")
+    return fingers
+
+
+def mirror(cell, device, current, length=1.0, unit=10.0):
+    fingers = max(1, round(current / VBN_DENSITY / unit))
+    width = fingers * unit
+    print(f"{cell:12} {device:10} nfet      L={length:<5} from vbn at {VBN_DENSITY * 1e6:g} uA/um "
+          f"I={current * 1e6:7.1f} uA W={width:6.1f} um ({fingers} x {unit:g})  {compare(cell, device, width, length)}")
 
 
 def main():
     total = DARK + BIAS
-    print("conveyor")
-    row("conveyor", "xmcg", "pfet_lvt", 0.35, 10, total, unit=20)
-    row("conveyor", "xma1/2", "nfet", 0.25, 15, 0.45e-3)
-    row("conveyor", "xml1/2", "pfet_lvt", 0.5, 6, 0.45e-3)
-    gm_cg = 10 * total
-    gm_aux = 15 * 0.45e-3
-    sensor_ohm = 12.0
-    for crossover in (100e6,):
-        capacitance = gm_aux * gm_cg * sensor_ohm / (2 * 3.14159 * crossover)
-        print(f"conveyor   g node for a {crossover / 1e6:.0f} MHz crossover with the sensor (estimate, |Z| about 12 Ohm): {capacitance * 1e12:.2f} pF")
-    print("dled")
-    row("dled", "xmd", "nfet", 0.5, 7, total)
-    row("dled", "xmo/xml", "nfet", 0.5, 7, K * total)
-    row("dled", "xmcd", "nfet", 0.25, 10, total)
-    row("dled", "xmp/xmq", "pfet_lvt", 0.5, 8, K * total)
-    print("tia")
-    row("tia", "xma/xmb", "pfet_lvt", 0.35, 10, 0.5e-3)
-    row("tia", "xna/xnb", "nfet", 0.5, 10, 0.5e-3, unit=11)
-    row("tia", "xmt", "pfet_lvt", 0.5, 8, 1.0e-3, unit=8.25)
+    row("ct_conveyor", "xmcg", "pfet_lvt", 0.35, 10, total, unit=20)
+    row("ct_conveyor", "xma1/2", "nfet", 0.25, 15, AUX_TAIL / 2)
+    mirror("ct_conveyor", "xmat", AUX_TAIL)
+    row("ct_conveyor", "xmf1/2", "pfet", 1.0, 5, FOLD_SOURCE)
+    row("ct_conveyor", "xmc1/2", "pfet_lvt", 0.35, 9, FOLD)
+    row("ct_conveyor", "xmn1/2", "nfet", 0.5, 10, FOLD, unit=7)
+    row("ct_conveyor", "xmfd", "pfet", 1.0, 5, FOLD_SOURCE / 21)
+    row("ct_dled", "xmd", "nfet", 0.5, 7, total)
+    row("ct_dled", "xmcd", "nfet", 0.25, 15.5, total)
+    row("ct_dled", "xmo/xml", "nfet", 0.5, 7, K * total)
+    row("ct_dled", "xmco/xmcl", "nfet", 0.25, 15.5, K * total)
+    row("ct_dled", "xmp/xmq", "pfet_lvt", 0.5, 6, K * total)
+    row("ct_dled", "xmcp/xmcq", "pfet_lvt", 0.5, 8, K * total)
+    row("ct_tia", "xma/xmb", "pfet_lvt", 0.35, 10, TIA_TAIL / 2)
+    row("ct_tia", "xna/xnb", "nfet", 0.5, 10, TIA_TAIL / 2, unit=11)
+    fingers = TIA_RATIO * row("ct_tia", "xmb1", "pfet_lvt", 0.5, 8, TIA_TAIL / TIA_RATIO, unit=8.25)
+    print(f"{'ct_tia':12} {'xmt':10} pfet_lvt  L=0.5   {TIA_RATIO} times xmb1  I={TIA_TAIL * 1e6:7.1f} uA "
+          f"W={fingers * 8.25:6.1f} um ({fingers} x 8.25)  {compare('ct_tia', 'xmt', fingers * 8.25, 0.5)}")
 
 
 if __name__ == "__main__":

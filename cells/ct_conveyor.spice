@@ -12,8 +12,8 @@ xma2 f2 vri tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=14 ad=2.9 as=2.9 pd=2
 xmat tail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=36 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * fold sources
-xmf1 f1 vfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=21 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmf2 f2 vfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=21 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmf1 f1 vfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=15 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmf2 f2 vfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=15 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * fold cascodes
 * The gates sit on a ground-referenced level and the wells on the fold nodes, so that no node
@@ -22,21 +22,28 @@ xmc1 g vcf f1 f1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=6 ad=2.9 as=2.9 pd=20
 xmc2 dn vcf f2 f2 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * nmos mirror load
-xmn1 g dn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmn2 dn dn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 m=2 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmn1 g dn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.25 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmn2 dn dn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.25 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
 * fold source bias, decoupled to vdd
-xmfs vfb vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmfd vfb vfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcfb vdd vfb sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xmfs vfb vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmfd vfb vfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcfb vdd vfb sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
-* cascode and clamp bias, filtered to vss
-xmcs ncl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrcl ncl ncf vss sky130_fd_pr__res_high_po w=0.35 l=52
-xrcf ncf vss vss sky130_fd_pr__res_high_po w=0.35 l=81
-xccl ncl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xrcff ncf vcf vss sky130_fd_pr__res_high_po w=0.35 l=95
+* cascode bias, a follower of vri filtered to vss
+* The fold nodes then sit a fixed step under in, which tracks g over the corners far better than a
+* resistor drop does, so both the fold sources and the cascodes keep their Vsd at 1.71 V and 85 C.
+xmlf vdd vri nlf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmls nlf vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmlp ncfr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrlf ncfr nlf vss sky130_fd_pr__res_high_po w=0.35 l=18
+xrcff ncfr vcf vss sky130_fd_pr__res_high_po w=0.35 l=95
 xccf vcf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* clamp bias
+xmcs ncl vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrcl ncl vss vss sky130_fd_pr__res_high_po w=0.35 l=126
+xccl ncl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * floor on g
 * When a MIP drives the common gate into triode, the loop would pull g to vss and then take tens
@@ -56,4 +63,6 @@ cw5 in vss 50f
 cw6 iout vss 30f
 cw7 vfb vss 5f
 cw8 ncl vss 5f
+cw9 ncfr vss 5f
+cw10 nlf vss 5f
 .ends ct_conveyor

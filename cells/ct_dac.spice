@@ -1,22 +1,16 @@
 .subckt ct_dac sum t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 b0 b1 b2 bb0 bb1 bb2 vbp vbn vdd vss
 
 * cascode bias
-* 5 uA in 64 kOhm puts every source at Vsd = 0.32 V; vcas and the source drains then ride on vdd like vbp
 xrrep vdd vrep vss sky130_fd_pr__res_high_po w=0.35 l=63.4
-* five unit cascodes, body on vdd like theirs
 xmrep vcas vcas vrep vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 5 uA from vbn; L = 2 tracks the L = 1 reference over corners better than a narrow L = 1
 xmsink vcas vbn vss vss sky130_fd_pr__nfet_01v8 w=1.72 l=2 ad=0.5 as=0.5 pd=4.02 ps=4.02
-* keeps vcas on vdd through 1 ns supply edges, so the source drains follow and their junctions stay quiet
+* vcas is decoupled to vdd so that the source drains follow the supply through its 1 ns edges and
+* their junctions to the well stay quiet
 xccas vcas vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
-* unit source W = 3.39 L = 3: 1 uA at vbp, 2 % sigma, 0.23 lsb of 3-sigma dnl at the 7 to 8 step
-* each cell's source is one device of its units' total width in as many fingers: one mismatch draw
-* over the whole area spreads as that many separate units do, and the channel's transient runs twice as fast
-* cascodes: lvt unit devices at 1 uA each, as in the replica; m is fine, their mismatch only moves Vsd
-* switches: lvt at the minimum L, W = 1 for 8 uA and 0.5 below, small since an off switch's gate sits at vdd;
-* each well on its own source, so that sum sees no junction to vdd
-* the source drain bus runs over the array's well, so its wire is to vdd
+* Each cell's source is one device of its units' total width, so a single mismatch draw spreads as
+* that many separate units would, and the channel's transient runs twice as fast. The switch wells
+* sit on their own sources, so that sum sees no junction to vdd.
 
 * thermometer cell t0, 8 lsb
 xt0s t0src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=27.12 l=3 nf=8 ad=7.86 as=7.86 pd=58.88 ps=58.88
@@ -98,10 +92,11 @@ xb0off vss b0 b0mid b0mid sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.
 cwb0src b0src vdd 1f
 cwb0mid b0mid vss 1f
 
-* pedestal, 18 uA from vbn
-* It must exceed the mirror pair's residual into sum, which runs from 3 uA (ss_cold) to 26 uA
-* (ff, 85 C), so that code 0 stays under 60 p.e. at every corner and crossing.
-xmped sum vbn vss vss sky130_fd_pr__nfet_01v8 w=5.45 l=2 ad=1.58 as=1.58 pd=11.48 ps=11.48
+* pedestal, 24 uA from vbn
+* The mirror pair's residual into sum runs from 3 uA (ss_cold) to 26 uA (ff, 85 C). 24 uA puts
+* code 0 near 22 p.e. at the hot end and leaves 13 codes spare at ss_cold, as room for the
+* residual's spread between samples.
+xmped sum vbn vss vss sky130_fd_pr__nfet_01v8 w=7.07 l=2 ad=2.05 as=2.05 pd=14.72 ps=14.72
 
 * wiring
 cwsum sum vss 10f

@@ -90,6 +90,151 @@ sets no breakpoints, with the step capped at the 20 ps bin. On the MIP record at
 ``vo`` by at most 0.26 mV (0.3 p.e.) and the firing by 0.2 ps against the pwl form, and the record
 with the logic's transistors takes 47 s on one thread.
 
+Supply coupling through the auxiliary amplifier
+-----------------------------------------------
+
+The supply bench read 14.2 uA at tt. To find the paths, the channel was run in an AC analysis from
+vdd, and the steady response to the bench's square (20 mV, 40 MHz, 1 ns edges) was rebuilt from its
+harmonics up to 8 GHz. This gave 14.5 uA for the whole channel. Each group of devices was then moved
+alone to a quiet copy of vdd, and its share is the fall of the peak that this caused. A group that
+uses ``vbp`` was moved together with a quiet copy of ``vbp``, because ``vbp`` follows vdd and a split
+that leaves one of its users on the moving supply reads a large false coupling. Shares do not add,
+since the paths partly cancel. These analyses were decks run outside the repository on the schematic
+at tt on 20 December 2026. The bench figures come from ``signoff sim signoff/channel.toml supply``
+at the corner named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Share with the first-cut conveyor
+     - Share with the folded amplifier
+   * - conveyor, through ``g`` and ``in``
+     - 8.4 uA (mirror load of the auxiliary pair)
+     - 0.7 uA (fold sources and common-gate bias, with the DLED's mirror quiet)
+   * - inverting mirror of the DLED and its ``vcp`` bias
+     - 1.4 uA alone, 5.8 uA once the conveyor is quiet
+     - 4.9 uA
+   * - TIA
+     - 0 (quiet, it raised the peak by 0.15 uA)
+     - 0.4 uA
+   * - DAC with its ``vbp``
+     - not run
+     - 0.35 uA
+   * - discriminator with its ``vbp``
+     - not run
+     - 0.05 uA
+   * - whole channel, rebuilt from AC
+     - 14.5 uA
+     - 6.5 uA
+
+In the first cut the auxiliary pair had a PMOS mirror load. Its diode side ``dm`` follows vdd, but
+its output ``g`` does not, so the output device's drain junction and gate-drain overlap (about
+0.17 pF for its 280 um) carry C dV/dt into ``g``, and nothing on the diode side matches it. ``g``
+moved 4.8 mV, ``in`` 1.4 mV, and the sensor's 73 pF drew 40 uA through the conveyor, of which the
+cancellation passed 11 uA to ``sum``. The pair's drain on ``dm`` also coupled the supply into ``vri``
+through its gate-drain capacitance. The earlier attempts (longer loads, a larger compensation
+capacitor) could not change this, because the fault is the node that follows vdd, not its size.
+
+The auxiliary amplifier is now a folded cascode, so that ``g`` is held against vss. The NMOS pair
+folds into PMOS sources, and PMOS cascodes carry the difference down to an NMOS mirror. The cascode
+gates sit on ``vcf``, which a follower of ``vri`` sets and a MIM capacitor holds to vss, and each
+cascode well is on its own fold node. Every device on ``g`` then has its other terminals on quiet
+nodes, and the pair's drains no longer follow vdd. The fold sources take their gate from a diode
+decoupled to vdd, and what they inject reaches ``g`` from both halves, one of them through the mirror,
+so that it cancels. The cancellation holds up to about 100 MHz. Above that the mirrored half lags,
+the fold nodes move 0.2 V for 1 V on vdd, and this reaches ``in`` through the pair's gate-drain
+capacitance. That and the drain junction of the common-gate bias source (1.3 uA peak at ``in``
+before the cancellation) make up the conveyor's remaining 0.7 uA.
+
+The largest path left is the DLED's inverting mirror. Its gate node ``pd`` and its output cascode's
+source follow vdd, since their Vsg is set by the current, so every capacitance from them to ground or
+to ``sum`` carries C dV/dt into ``sum``. These are the drain junction and gate-drain overlap of the
+delayed copy's NMOS cascode and the wire load on ``pd``, and on ``sum`` the output cascode's drain
+junction to its own well and its overlap to ``vcp``, which is decoupled to vdd. With that mirror on
+a quiet supply the channel reads 1.6 uA at tt. Holding ``vcp`` alone at a fixed level raised the
+figure to 12 uA, because the mains' drains then stop following vdd. The row stays open.
+
+Fold headroom at 1.71 V and 85 C
+--------------------------------
+
+The first folded amplifier took its cascode level from 10 uA in 78 kOhm. At ss_cold the fold sources
+kept 31 mV of Vsd above Vdsat, and at ff, 85 C and 1.71 V the cascode fell 10 mV into triode.
+``g`` sits at ``in`` less the common gate's Vsg, which is 0.28 V at fast and hot and 0.67 V at slow
+and cold, and a resistor drop tracks neither. The cascode level is now an lvt follower of ``vri``
+plus 10 uA in 17 kOhm, so that the fold nodes sit about 50 mV under ``in``, and the fold sources run
+at gm/ID 6. At 1.32 mA the smallest margins of Vds over Vdsat are 77 mV on the fold sources at
+ss_cold and 0 mV on the output cascode at ff, 85 C, 1.71 V, where it carries 0.13 mA with 0.15 V
+across it in weak inversion.
+
+Loop windup after a MIP
+-----------------------
+
+A MIP drives the common gate into triode, because the DLED's input diode reaches 1.2 V at 4 mA. The
+folded amplifier then pulled ``g`` down to 0.08 V, where the first cut's tail had held it above
+0.5 V. As the MIP current fell, the loop took 20 ns to bring ``g`` back, ``in`` dipped 16 mV, and
+the current step swung ``vo`` 470 mV under ``vbl`` at 205 ns. The overshoot after it fired the
+discriminator a second time at tt. An NMOS follower from a 1.25 V level now clamps ``g`` at 0.40 V
+at tt (0.30 V at ff_cold, 0.50 V at ss_hot, 0.70 V at ff, 85 C, 1.71 V). The loop reaches that
+floor only above about 3.5 mA, where the common gate is already near triode, and the undershoot is
+170 mV at tt, as with the first cut.
+
+Threshold range at fast, hot and low supply
+-------------------------------------------
+
+At ff, 85 C, 1.71 V with high resistors and capacitors, ``timing_threshold`` read 94.5 p.e.,
+because DAC code 0 already sat 94 p.e. above the baseline. The operating points at code 0, with
+the 6.5 uA pedestal, show which currents moved.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Residual into ``sum``
+     - Rf
+     - ``sum`` above ``vbl``
+     - ``vbl`` above ``vo``
+   * - tt
+     - 11.5 uA
+     - 3.04 kOhm
+     - 14.8 mV
+     - 0.2 mV
+   * - ss_cold
+     - 2.7 uA
+     - 3.35 kOhm
+     - 9.3 mV
+     - -21.5 mV
+   * - ff, 85 C, 1.71 V, high R and C
+     - 21.0 uA
+     - 3.60 kOhm
+     - -0.5 mV
+     - 51.3 mV
+   * - ff, 85 C, 1.89 V, high R and C
+     - 25.7 uA
+     - 3.60 kOhm
+     - 1.0 mV
+     - 66.5 mV
+
+The residual is the delayed copy's source current less the direct copy's sink current. The 6.5 uA
+pedestal moved by 0.3 uA and the DAC sources nothing at code 0, so the mirror pair's residual is the
+current that moved. Rf rose with the resistors, and the TIA's own offset, which lifts ``sum`` 15 mV
+above ``vbl`` at tt, vanished because ``vbl`` sat at 0.85 V. Over the corners and crossings the
+residual runs from 2.7 to 27.5 uA. The pedestal is now 24 uA. With it the timing bench chose code 14
+(62.5 p.e.) at ff, 85 C, 1.71 V and code 7 (60.2 p.e.) at ff, 85 C, 1.89 V, which puts code 0 near
+22 p.e. there, and code 50 of 63 at ss_cold. These runs used a copy of the configuration with the
+two crossings added as corners, kept outside the repository.
+
+Noise against the code-2 peak
+-----------------------------
+
+The noise row divides by the peak of the code-2 transfer, and that peak grew mainly with the
+peaking of the conveyor's loop, not with its bandwidth. Every change that raised it (a smaller
+compensation capacitor, a slower NMOS mirror) cost phase margin at ss_cold or ff_cold in the same
+proportion, and the one that kept the margin (a zero resistor) lost the peak again. The folded
+amplifier lowered the conveyor's share from 3.0 to 2.8 uA at ss_hot. The devices on ``sum`` give
+2.9 uA on their own, mostly the two NMOS copies of the DLED (1.4 uA each), so the front end alone
+cannot bring the row to 3 uA. Power at tt is 9.65 mW, so the TIA's tail was left at 1 mA.
+
 Attempts on the rows still open
 -------------------------------
 
@@ -114,6 +259,36 @@ Each attempt below was run at the corner named, on the schematic.
    * - supply_coupling (tt)
      - 2: compensation capacitor on the common gate's gate 3.4 times larger (not kept)
      - no change at 40 MHz, lower above it; the coupling is not a capacitive division at that node
+   * - supply_coupling (tt)
+     - 3: auxiliary amplifier folded, with ``g`` held against vss (see the note above)
+     - 14.2 to 6.5 uA at tt, 6.0 to 7.2 uA over the corners; the DLED's inverting mirror now
+       carries most of it
+   * - noise (ss_hot)
+     - 3a: the folded auxiliary amplifier with fold sources at L = 1 and gm/ID 5 and a mirror at L = 1
+     - 4.2 to 3.8 uA (peak 609 Ohm), conveyor phase margin 46.6 deg at ss_cold; the later headroom
+       fix cost this gain
+   * - noise (ss_hot)
+     - 3b: compensation capacitor from 1.8 to 0.97 pF (not kept)
+     - 3.66 uA (peak 769 Ohm), conveyor phase margin 40.5 deg at ff_cold
+   * - noise (ss_hot)
+     - 3c: 0.97 pF with a 0.5 kOhm zero resistor (not kept)
+     - 4.28 uA (peak 659 Ohm), 49.7 deg at ff_cold; the resistor's noise and the lost peaking
+       cost more than the speed gave
+   * - noise (ss_hot)
+     - 3d: compensation capacitor 1.35 pF (not kept)
+     - 3.72 uA, 43.9 deg at ff_cold
+   * - noise (ss_hot)
+     - 3e: feedback capacitor of the TIA halved (not kept)
+     - 4.37 uA, the peak rose 1 % and the noise bandwidth more
+   * - noise (ss_hot)
+     - 3f: auxiliary pair twice as wide (gm/ID 18) with 2.7 pF of compensation (not kept)
+     - 3.91 uA (conveyor share 2.25 uA), but one p.e. fell about 15 %, to 0.41 mV at ff_cold
+   * - noise (ss_hot)
+     - 3g: kept circuit, fold sources at L = 0.5 and gm/ID 6, mirror at L = 0.25, 1.8 pF
+     - 4.01 uA (peak 552 Ohm; conveyor 2.76 uA, ``sum`` 2.86 uA), phase margin 48.6 deg or more
+   * - timing_threshold (ff, 85 C, 1.71 V, high R and C)
+     - 1: pedestal from 6.5 to 24 uA
+     - 94.5 to 62.5 p.e.
    * - function_code0 (ss_cold)
      - 1: NMOS cascodes of the mirror pair at L = 0.5 in place of 0.25 (not kept)
      - the DC residual for 1 mA more input fell from 7.4 to 6.8 mV at ss_cold, too little to matter

@@ -48,6 +48,7 @@ def row(cell, device, kind, length, gmid, current, unit=10.0):
 
 
 def mirror(cell, device, current, length=1.0, unit=10.0):
+    """An nfet that copies vbn, at the density of the bias diode."""
     fingers = max(1, round(current / VBN_DENSITY / unit))
     width = fingers * unit
     print(f"{cell:12} {device:10} nfet      L={length:<5} from vbn at {VBN_DENSITY * 1e6:g} uA/um "
@@ -59,10 +60,11 @@ def main():
     row("ct_conveyor", "xmcg", "pfet_lvt", 0.35, 10, total, unit=20)
     row("ct_conveyor", "xma1/2", "nfet", 0.25, 15, AUX_TAIL / 2)
     mirror("ct_conveyor", "xmat", AUX_TAIL)
-    row("ct_conveyor", "xmf1/2", "pfet", 1.0, 5, FOLD_SOURCE)
+    sources = row("ct_conveyor", "xmf1/2", "pfet", 0.5, 6, FOLD_SOURCE)
+    row("ct_conveyor", "xmfd", "pfet", 0.5, 6, FOLD_SOURCE / sources)
+    mirror("ct_conveyor", "xmfs", FOLD_SOURCE / sources, unit=14)
     row("ct_conveyor", "xmc1/2", "pfet_lvt", 0.35, 9, FOLD)
-    row("ct_conveyor", "xmn1/2", "nfet", 0.5, 10, FOLD, unit=7)
-    row("ct_conveyor", "xmfd", "pfet", 1.0, 5, FOLD_SOURCE / 21)
+    row("ct_conveyor", "xmn1/2", "nfet", 0.25, 10, FOLD, unit=7)
     row("ct_dled", "xmd", "nfet", 0.5, 7, total)
     row("ct_dled", "xmcd", "nfet", 0.25, 15.5, total)
     row("ct_dled", "xmo/xml", "nfet", 0.5, 7, K * total)

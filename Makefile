@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trains logic sizing test demo pending clean
+.PHONY: all trains logic sizing test demo pending crossings clean
 
 all: trains logic sizing
 
@@ -30,6 +30,19 @@ test: all pending
 
 demo: all
 	signoff sim signoff/channel.toml timing --corner tt
+
+# outside CI: the block benches and the timing bench at the crossings, then the document's table
+CROSSINGS := slow_cold,fast_hot,slow_low_rc,fast_high_rc
+CROSSING_BENCHES := timing disc dac delay input stability power
+CROSSING_JOBS ?= 2
+
+crossings: all
+	mkdir -p build
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		-j $(CROSSING_JOBS) --out build/crossings > build/crossings.log 2>&1; \
+		status=$$?; cat build/crossings.log; exit $$status
+	$(PYTHON) -m ct.results --config crossings/crossings.toml --run build/crossings --crossings build/crossings.log \
+		--corners $(CROSSINGS) --command "make crossings" doc/crossings_table.rst
 
 clean:
 	rm -rf build

@@ -3,10 +3,10 @@
 * preamplifier: pfet_lvt pair folded into nmos cascodes, resistor loads to vdd
 * 160 uA from vbp at 1 uA/um
 xtail source vbp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* 82 x 0.35 is the most area that keeps inp under 50 fF at every corner: 2.9 mV sigma
+* 60 x 0.35 keeps inp at 43 fF or less with ff at 85 C and 1.71 V, for 2.2 mV of offset sigma
 * wells on the common source, so the gate-to-well charge follows the input by half
-xinp fold1 inp source source sky130_fd_pr__pfet_01v8_lvt w=82 l=0.35 ad=23.78 as=23.78 pd=164.58 ps=164.58
-xinn fold2 inn source source sky130_fd_pr__pfet_01v8_lvt w=82 l=0.35 ad=23.78 as=23.78 pd=164.58 ps=164.58
+xinp fold1 inp source source sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
+xinn fold2 inn source source sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 ad=17.4 as=17.4 pd=120.58 ps=120.58
 * 10 uA from vbp sets the sinks; L = 4 keeps their gm/ID near 4.3 for matching
 * the 2 um diode's narrow-width threshold makes the sinks 140 uA, not 125
 xsinkref sinkgate vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -25,9 +25,9 @@ xload1 vdd pre1 vss sky130_fd_pr__res_high_po w=1.41 l=18
 xload2 vdd pre2 vss sky130_fd_pr__res_high_po w=1.41 l=18
 
 * one-sided hysteresis
-* 33 uA steered into fold2 reads as inp 35 mV higher; dumped to vss while hyst is low, so the source
+* 30 uA steered into fold2 reads as inp 36 mV higher; dumped to vss while hyst is low, so the source
 * never turns off and fold2 sees only a small step when it switches
-xhystsource hystsource vbp vdd vdd sky130_fd_pr__pfet_01v8 w=33 l=1 ad=9.57 as=9.57 pd=66.58 ps=66.58
+xhystsource hystsource vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30.5 l=1 ad=8.85 as=8.85 pd=61.58 ps=61.58
 xhyston fold2 hystb hystsource vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhystoff vss hyst hystsource vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -59,19 +59,16 @@ xoutbn hit hitb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd
 xoutbp hit hitb vdd vdd sky130_fd_pr__pfet_01v8 w=1.3 l=0.15 ad=0.38 as=0.38 pd=3.18 ps=3.18
 
 * hysteresis timer
-* hit low: timer precharged to vdd, no current; hit high: the resistor pulls it down towards disarm (0 V)
+* hit low: timer precharged to vdd; hit high: 10 uA mirrored from vbn ramps it down to the
+* inverter's threshold, so the hold follows the bias current and not the corner's RC
 xdisarmn disarm hit vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xdisarmp disarm hit vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* recharges 0.8 pF to 95 % within 6 ns after hit falls
 xprecharge timer hit vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 24 kOhm and 0.8 pF
-xtimerr timer disarm vss sky130_fd_pr__res_high_po w=0.69 l=50
-xtimerc timer vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* the RC alone spreads 1.8 to 1 from ss_hot to ff_cold. The keeper's current, largest in ff at 1.89 V,
-* lifts the level the timer settles to (0.47 to 0.67 V, 0.2 V or more under the detector) and so stretches
-* the fast corners more than the slow ones: 26 to 39 ns
-xkeeper timer vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* six times the minimum area, because the timer crosses the threshold slowly near its end level
+xtimerswitch timer hit timersink vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtimersink timersink vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate capacitance, in inversion over the whole ramp, because the MIM capacitor moves 12 % either
+* way with the cap corner
+xtimerc vss timer vss vss sky130_fd_pr__nfet_01v8 w=8 l=5.2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xexpiredn expired timer vss vss sky130_fd_pr__nfet_01v8 w=2.52 l=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62
 xexpiredp expired timer vdd vdd sky130_fd_pr__pfet_01v8 w=5.04 l=0.15 ad=1.46 as=1.46 pd=10.66 ps=10.66
 * hyst = hit and not expired
@@ -100,6 +97,7 @@ cwdecide decide vss 2f
 cwhitb hitb vss 2f
 cwdisarm disarm vss 2f
 cwtimer timer vss 3f
+cwtimersink timersink vss 1f
 cwexpired expired vss 2f
 cwhyst hyst vss 2f
 cwhystb hystb vss 2f

@@ -70,6 +70,8 @@ def window_std(t, y, t0, t1):
 def crossings(t, y, level, edge):
     """Linearly interpolated times where y passes `level` on a rising or falling edge."""
     t, y = _trace(t, y)
+    if not np.isfinite(level):
+        raise MeasureError(f"crossing level {level} is not finite")
     above = y >= level
     if edge == "rise":
         index = np.flatnonzero(~above[:-1] & above[1:])
@@ -84,6 +86,8 @@ def crossings(t, y, level, edge):
 def rising_edges(t, y, low, high):
     """Times where y goes above `high` after having been below `low`."""
     t, y = _trace(t, y)
+    if not (np.isfinite(low) and np.isfinite(high)):
+        raise MeasureError(f"hysteresis levels must be finite, got low {low} and high {high}")
     if not high > low:
         raise MeasureError(f"hysteresis needs high > low, got low {low} and high {high}")
     times = []
@@ -184,8 +188,8 @@ def ac_at(freq, z, f0):
 def phase_margin(freq, loop_gain):
     """Phase margin in degrees and crossover frequency of a negative-feedback loop gain T.
 
-    T must be positive real at low frequency. The margin is 180 degrees plus the unwrapped phase
-    of T where |T| first falls through 1.
+    T must be positive real at low frequency. Where |T| passes through 1 more than once, the
+    margin is the smallest of 180 degrees plus the unwrapped phase of T over those crossings.
     """
     freq, loop_gain = _response(freq, loop_gain)
     magnitude = np.abs(loop_gain)
@@ -195,17 +199,19 @@ def phase_margin(freq, loop_gain):
     if abs(phase[0]) > 90:
         raise MeasureError(f"T starts at {phase[0]:.1f} degrees instead of near 0, so the loop "
                            "gain has the wrong sign")
-    falls = np.flatnonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))
-    if not len(falls):
+    above = magnitude > 1
+    passes = np.flatnonzero(above[:-1] != above[1:])
+    if not len(passes):
         raise MeasureError(f"|T| never falls through 1 up to {freq[-1]:.4g} Hz")
 
-    i = falls[0]
-    axis = np.log(freq[i:i + 2])
-    level = np.log(magnitude[i:i + 2])
-    x = axis[0] - level[0] / (level[1] - level[0]) * (axis[1] - axis[0])
-    crossover = float(np.exp(x))
-    degrees = 180 + float(np.interp(x, axis, phase[i:i + 2]))
-    return PhaseMargin(degrees, crossover)
+    margins = []
+    for i in passes:
+        axis = np.log(freq[i:i + 2])
+        level = np.log(magnitude[i:i + 2])
+        x = axis[0] - level[0] / (level[1] - level[0]) * (axis[1] - axis[0])
+        degrees = 180 + float(np.interp(x, axis, phase[i:i + 2]))
+        margins.append(PhaseMargin(degrees, float(np.exp(x))))
+    return min(margins, key=lambda margin: margin.degrees)
 
 
 def peak_deviation(t, y, quiet_t0, quiet_t1, t0, t1):

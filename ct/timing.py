@@ -53,11 +53,15 @@ class Bench:
         path.write_text(deck)
         for output in outputs:
             (self.folder / output).unlink(missing_ok=True)
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
-        (self.folder / f"{name}.log").write_text(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise BenchError(f"ngspice failed on {name}; see {name}.log")
+        self.simulate(path)
         return [wrdata.read(self.folder / output) for output in outputs]
+
+    def simulate(self, path):
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True)
+        log = path.with_suffix(".log")
+        log.write_text(result.stdout + result.stderr)
+        if result.returncode != 0:
+            raise BenchError(f"ngspice failed on {path.stem}; see {log.name}")
 
     def channel(self, train, dly, en, thr):
         return f""".include {ROOT}/top/coast_tick.spice
@@ -141,17 +145,27 @@ def parse_transfer(log):
     """vo and vbl for codes 0 to 63 from the printed operating points."""
     values = {}
     code = None
-    for line in log.splitlines():
+    for number, line in enumerate(log.splitlines(), start=1):
         words = line.split()
-        if len(words) == 2 and words[0] == "transfer":
-            code = int(words[1])
-            values[code] = {}
-        elif code is not None and len(words) == 3 and words[1] == "=" and words[0] in (VO, VBL):
-            values[code][words[0]] = float(words[2])
+        try:
+            if len(words) == 2 and words[0] == "transfer":
+                code = int(words[1])
+                if code in values:
+                    raise BenchError(f"transfer log line {number} repeats code {code}")
+                values[code] = {}
+            elif code is not None and len(words) == 3 and words[1] == "=" and words[0] in (VO, VBL):
+                if words[0] in values[code]:
+                    raise BenchError(f"transfer log line {number} repeats {words[0]} of code {code}")
+                values[code][words[0]] = float(words[2])
+        except ValueError:
+            raise BenchError(f"transfer log line {number} is garbled: {line.strip()!r}") from None
     if sorted(values) != list(range(64)) or any(len(pair) != 2 for pair in values.values()):
         raise BenchError("the transfer run did not print vo and vbl for all 64 codes")
-    return (np.array([values[code][VO] for code in range(64)]),
-            np.array([values[code][VBL] for code in range(64)]))
+    vo = np.array([values[code][VO] for code in range(64)])
+    vbl = np.array([values[code][VBL] for code in range(64)])
+    if not (np.all(np.isfinite(vo)) and np.all(np.isfinite(vbl))):
+        raise BenchError("the transfer run printed a value that is not finite")
+    return vo, vbl
 
 
 def hits_of(data, vdd):

@@ -1,3 +1,6 @@
+import shutil
+import subprocess
+
 import numpy as np
 import pytest
 
@@ -54,3 +57,113 @@ def test_middlebrook_is_symmetric_in_its_ratios():
 
 def test_unknown_bench_is_refused(capsys):
     assert post.main(["nobench"]) == 2
+
+
+# bench figures from written records
+
+def figures(monkeypatch, folder, bench, vdd=None):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    if vdd is None:
+        monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    else:
+        monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    return post.BENCHES[bench]()
+
+
+def test_cancel_figures(monkeypatch, cases):
+    result = figures(monkeypatch, cases / "post_cancel", "cancel")
+    assert result["rt_ohm"] == pytest.approx(1000.0, rel=1e-9)
+    assert result["rms_on_ua"] == pytest.approx(1.0, rel=1e-9)
+    assert result["rms_off_ua"] == pytest.approx(4.0, rel=1e-9)
+    assert result["ratio"] == pytest.approx(0.25, rel=1e-9)
+
+
+def test_delay_figures(monkeypatch, cases):
+    result = figures(monkeypatch, cases / "post_delay", "delay")
+    for code, expected in enumerate([0.15, 0.40, 0.55, 0.80]):
+        assert result[f"d{code}_ns"] == pytest.approx(expected, abs=1e-9)
+    assert result["step_min_ns"] == pytest.approx(0.15, abs=1e-9)
+
+
+def test_input_figure(monkeypatch, cases):
+    assert figures(monkeypatch, cases / "post_input", "input")["zin_ohm"] == pytest.approx(5.0, rel=1e-9)
+
+
+def test_noise_figures(monkeypatch, cases):
+    result = figures(monkeypatch, cases / "post_noise", "noise")
+    peak = 1000.0
+    assert result["peak_ohm"] == pytest.approx(peak, rel=1e-9)
+    assert result["in_rms_ua"] == pytest.approx(np.sqrt(2e-15 * NOISE_BAND) / peak * 1e6, rel=1e-9)
+    assert result["conveyor_ua"] == pytest.approx(np.sqrt(9e-16 * NOISE_BAND) / peak * 1e6, rel=1e-9)
+    assert result["sum_ua"] == pytest.approx(np.sqrt(8e-16 * NOISE_BAND) / peak * 1e6, rel=1e-9)
+    assert result["sensor_ua"] == pytest.approx(np.sqrt(2e-16 * NOISE_BAND) / peak * 1e6, rel=1e-9)
+
+
+def test_supply_figures(monkeypatch, cases):
+    result = figures(monkeypatch, cases / "post_supply", "supply")
+    assert result["rt_ohm"] == pytest.approx(1500.0, rel=1e-9)
+    assert result["peak_ua"] == pytest.approx(2.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("vdd, mw", [(None, 9.0), (1.71, 8.55)])
+def test_power_figures(monkeypatch, cases, vdd, mw):
+    result = figures(monkeypatch, cases / "post_power", "power", vdd)
+    assert result["ma"] == pytest.approx(5.0, rel=1e-9)
+    assert result["mw"] == pytest.approx(mw, rel=1e-9)
+
+
+def two_stage_return_ratio(freq, second_cap):
+    # gm 1 mS into 10k || 15.9155p, then gm 1 mS into 10k || second_cap || 10 MEG
+    s = 2j * np.pi * freq
+    first = 1 / (1 / 1e4 + s * 15.9155e-12)
+    second = 1 / (1 / 1e4 + s * second_cap + 1 / 1e7)
+    return 1e-3 * first * 1e-3 * second
+
+
+def dense_margin(second_cap):
+    freq = np.logspace(6, 10, 400001)
+    gain = two_stage_return_ratio(freq, second_cap)
+    k = int(np.argmax(np.abs(gain) < 1))
+    return 180 + np.degrees(np.angle(gain[k])), freq[k]
+
+
+def test_stability_figures(monkeypatch, cases, tmp_path, ngspice):
+    shutil.copy(cases / "post_loops.cir", tmp_path)
+    done = subprocess.run([ngspice, "-b", "post_loops.cir"], cwd=tmp_path, capture_output=True, text=True,
+                          timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    result = figures(monkeypatch, tmp_path, "stability")
+    for name, cap in (("conveyor", 0.530516e-12), ("tia", 53.0516e-15)):
+        degrees, crossover = dense_margin(cap)
+        assert result[f"{name}_pm_deg"] == pytest.approx(degrees, abs=0.1)
+        assert result[f"{name}_crossover_mhz"] == pytest.approx(crossover / 1e6, rel=1e-3)
+    assert result["conveyor_pm_deg"] == pytest.approx(31.7, abs=0.1)
+    assert result["tia_pm_deg"] == pytest.approx(73.0, abs=0.1)
+
+
+def test_main_prints_each_figure(monkeypatch, cases, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(cases / "post_input"))
+    assert post.main(["input"]) == 0
+    assert capsys.readouterr().out == "zin_ohm = 5\n"
+
+
+@pytest.mark.parametrize("bench", sorted(post.BENCHES))
+def test_bench_without_its_files_fails(monkeypatch, tmp_path, bench):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(wrdata.WrdataError, match="no such file"):
+        post.BENCHES[bench]()
+
+
+@pytest.mark.parametrize("bench, name", [("cancel", "on.txt"), ("delay", "code2.txt"), ("input", "zin.txt"),
+                                         ("supply", "supply.txt"), ("power", "power.txt"),
+                                         ("noise", "spectrum.txt")])
+def test_bench_with_a_garbled_file_fails(monkeypatch, cases, tmp_path, bench, name):
+    source = cases / f"post_{bench}"
+    for path in source.iterdir():
+        shutil.copy(path, tmp_path)
+    lines = (tmp_path / name).read_text().splitlines()
+    lines[2] = lines[2].replace("0", "O", 1) if "0" in lines[2] else lines[2] + " x"
+    (tmp_path / name).write_text("\n".join(lines) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(wrdata.WrdataError):
+        post.BENCHES[bench]()

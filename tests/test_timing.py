@@ -1,3 +1,5 @@
+import shutil
+
 import numpy as np
 import pytest
 
@@ -68,3 +70,102 @@ def test_bench_without_the_signoff_netlist_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(timing.BenchError):
         timing.Bench()
+
+
+# the whole bench on written records
+
+class CannedBench(timing.Bench):
+    """Copies a case folder's records in place of each ngspice run."""
+
+    def __init__(self, case):
+        super().__init__()
+        self.case = case
+        self.codes = {}
+
+    def simulate(self, path):
+        if path.stem == "transfer":
+            shutil.copy(self.case / "transfer.log", self.folder / "transfer.log")
+            return
+        self.codes[path.stem] = path.read_text()
+        source = self.case / f"{path.stem}.txt"
+        if source.exists():
+            shutil.copy(source, self.folder / source.name)
+
+
+@pytest.fixture
+def bench(monkeypatch, tmp_path, cases):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "cells.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    return CannedBench(cases / "timing")
+
+
+def test_photoelectron_takes_the_positive_lobe(bench):
+    assert bench.photoelectron(2) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_trip_is_the_first_rising_edge(bench):
+    assert bench.trip() == pytest.approx(3.0, rel=1e-9)
+
+
+def test_timing_figures(bench):
+    result = timing.timing(bench, 2, "mip", 1)
+    # the dark run is made at the code that the operating points alone give
+    assert ".param dly=2 en=1 thr=54\n" in bench.codes["dark"]
+    assert ".param dly=2 en=1 thr=51\n" in bench.codes["mip"]
+    assert result["code"] == 51
+    assert result["pe_mv"] == pytest.approx(2.0, rel=1e-9)
+    assert result["thr_pe"] == pytest.approx(60.85, rel=1e-9)
+    assert result["baseline_mv"] == pytest.approx(-121.7, rel=1e-9)
+    assert result["trip_pe"] == pytest.approx(62.35, rel=1e-9)
+    assert result["hits"] == 3
+    assert result["toa_ns"] == pytest.approx(2.5, rel=1e-9)
+    assert "toa1_ns" not in result
+
+
+def test_timing_figures_of_two_mips(bench):
+    result = timing.timing(bench, 0, "twomip", 2)
+    assert "xtrain cathode cell ct_train_twomip\n" in bench.codes["mip"]
+    assert result["toa1_ns"] == pytest.approx(3.0, rel=1e-9)
+    assert result["toa2_ns"] == pytest.approx(2.5, rel=1e-9)
+    assert "toa_ns" not in result
+
+
+def test_offset_figures(bench):
+    result = timing.offset(bench, 2)
+    assert result == pytest.approx({"pe_mv": 2.0, "trip_mv": 3.0, "trip_pe": 1.5}, rel=1e-9)
+
+
+def test_main_prints_the_figures(monkeypatch, bench, capsys):
+    monkeypatch.setattr(timing, "Bench", lambda: bench)
+    assert timing.main(["--offset"]) == 0
+    assert capsys.readouterr().out == "pe_mv = 2\ntrip_mv = 3\ntrip_pe = 1.5\n"
+
+
+def test_main_fails_on_a_garbled_transfer(monkeypatch, bench, tmp_path, capsys):
+    case = tmp_path / "case"
+    shutil.copytree(bench.case, case)
+    log = (case / "transfer.log").read_text().replace("transfer 17\n", "transfer 1 7\n")
+    (case / "transfer.log").write_text(log.replace(f"{timing.VO} = 6.625000e-01", f"{timing.VO} = 6.6250e-0l"))
+    bench.case = case
+    monkeypatch.setattr(timing, "Bench", lambda: bench)
+    assert timing.main([]) == 1
+    assert "garbled" in capsys.readouterr().err
+
+
+def test_main_fails_without_a_record(monkeypatch, bench, tmp_path, capsys):
+    case = tmp_path / "case"
+    shutil.copytree(bench.case, case)
+    (case / "mip.txt").unlink()
+    bench.case = case
+    monkeypatch.setattr(timing, "Bench", lambda: bench)
+    assert timing.main([]) == 1
+    assert "mip.txt" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("line", ["transfer x", f"{timing.VO} = abc", f"{timing.VBL} = nan"])
+def test_garbled_transfer_line_fails(line):
+    log = transfer_log().replace("transfer 5", f"transfer 5\n{line}", 1)
+    with pytest.raises(timing.BenchError):
+        timing.parse_transfer(log)

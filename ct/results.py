@@ -1,0 +1,259 @@
+import argparse
+import csv
+import datetime
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE_LINE = re.compile(r"^(\w+) (\w+): (\w+=\S+(?:, \w+=\S+)*)$")
+
+
+class ResultsError(Exception):
+    pass
+
+
+def load_config(path, seen=None):
+    """Rows of a signoff configuration and the files it includes, in the order written."""
+    path = Path(path)
+    seen = set() if seen is None else seen
+    if path.resolve() in seen:
+        raise ResultsError(f"{path}: included twice")
+    seen.add(path.resolve())
+    if not path.is_file():
+        raise ResultsError(f"{path}: no such configuration")
+    try:
+        config = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise ResultsError(f"{path}: {error}") from None
+
+    rows = []
+    includes = config.get("include", [])
+    for include in [includes] if isinstance(includes, str) else includes:
+        rows += load_config(ROOT / include if not Path(include).is_absolute() else include, seen)
+    for row in config.get("spec", []):
+        if "name" not in row or "figure" not in row:
+            raise ResultsError(f"{path}: a [[spec]] row without a name or a figure")
+        rows.append(row)
+    return rows
+
+
+def read_values(path):
+    """Values of each row by name, as (where, value, unit, netlist)."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path}: no such values file")
+    with path.open(newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames != ["row", "where", "value", "unit", "netlist"]:
+            raise ResultsError(f"{path}: header is {reader.fieldnames}, not row,where,value,unit,netlist")
+        values = {}
+        for number, record in enumerate(reader, start=2):
+            if None in record or None in record.values():
+                raise ResultsError(f"{path}:{number}: wrong number of fields")
+            try:
+                value = float(record["value"])
+            except ValueError:
+                raise ResultsError(f"{path}:{number}: value {record['value']!r} is not a number") from None
+            if value != value:
+                raise ResultsError(f"{path}:{number}: value is not a number")
+            values.setdefault(record["row"], []).append(
+                (record["where"], value, record["unit"], record["netlist"]))
+    if not values:
+        raise ResultsError(f"{path}: no values")
+    return values
+
+
+def read_verdicts(path):
+    """signoff's own table.md, by the row's about text."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path}: no such table")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    header = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+    if not lines or split_row(lines[0]) != header:
+        raise ResultsError(f"{path}: header is not {' | '.join(header)}")
+    verdicts = {}
+    for number, line in enumerate(lines[2:], start=3):
+        cells = split_row(line)
+        if len(cells) != len(header):
+            raise ResultsError(f"{path}:{number}: {len(cells)} cells, header has {len(header)}")
+        verdicts[cells[0]] = dict(zip(header, cells))
+    return verdicts
+
+
+def split_row(line):
+    line = line.strip()
+    if not (line.startswith("|") and line.endswith("|")):
+        return None
+    return [cell.strip() for cell in line[1:-1].split("|")]
+
+
+def read_figures(path):
+    """Every figure that a bench printed in a signoff sim log, by bench, then corner."""
+    path = Path(path)
+    if not path.is_file():
+        raise ResultsError(f"{path}: no such log")
+    figures = {}
+    for line in path.read_text().splitlines():
+        match = FIGURE_LINE.match(line.strip())
+        if not match:
+            continue
+        bench, corner, items = match.groups()
+        for item in items.split(", "):
+            name, text = item.split("=", 1)
+            try:
+                value = float(text)
+            except ValueError:
+                raise ResultsError(f"{path}: {bench} at {corner} printed {item!r}") from None
+            figures.setdefault(bench, {}).setdefault(corner, {})[name] = value
+    if not figures:
+        raise ResultsError(f"{path}: no bench printed a figure")
+    return figures
+
+
+def number(value):
+    return f"{value:.4g}"
+
+
+def source(row, entries):
+    if row["figure"].split(".")[0] == "model":
+        return "model"
+    kinds = sorted({entry[3] for entry in entries})
+    return ", ".join(kinds)
+
+
+def typical(entries):
+    for where, value, unit, _ in entries:
+        if where == "tt" or where.startswith("tt,"):
+            return f"{number(value)} {unit}".strip()
+    return "not run at tt"
+
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for cells in [header] + rows:
+        lines.append(f"   * - {cells[0]}")
+        lines += [f"     - {cell}" if cell else "     -" for cell in cells[1:]]
+    return lines
+
+
+def git_state():
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "no commit"
+    return f"{commit} with uncommitted changes" if changed else commit
+
+
+def run_stamp(values_path):
+    stamp = datetime.datetime.fromtimestamp(Path(values_path).stat().st_mtime, datetime.timezone.utc)
+    return f"{stamp:%Y-%m-%d %H:%M} UTC"
+
+
+def run_label(values_path, command):
+    return f"``{command}`` of {run_stamp(values_path)} on commit {git_state()}"
+
+
+def results_table(config, run_dir, command):
+    rows = load_config(config)
+    spec = Path(run_dir) / "spec"
+    values = read_values(spec / "values.csv")
+    verdicts = read_verdicts(spec / "table.md")
+    known = {row["name"] for row in rows}
+    unknown = sorted(set(values) - known)
+    if unknown:
+        raise ResultsError(f"{spec / 'values.csv'}: rows not in {config}: {', '.join(unknown)}")
+
+    label = run_label(spec / "values.csv", command)
+    stamp = run_stamp(spec / "values.csv")
+    body = []
+    for row in rows:
+        entries = values.get(row["name"], [])
+        verdict = verdicts.get(row.get("about", row["name"]))
+        if not entries or verdict is None:
+            limit = verdict["Limit"] if verdict else ""
+            body.append([row["name"], limit, "not measured", "not measured", "", "not run",
+                         verdict["Status"] if verdict else "no figure in this run"])
+            continue
+        unit = verdict["Unit"]
+        worst = f"{verdict['Worst']} {unit}".strip() + f" ({verdict['Where']})"
+        limit = f"{verdict['Limit']} {unit}".strip()
+        body.append([row["name"], limit, typical(entries), worst, source(row, entries), stamp,
+                     verdict["Status"]])
+
+    lines = [f".. generated by python3 -m ct.results from {spec}; edit the generator, not this file", "",
+             f"Generated by ``python3 -m ct.results`` from the run {label}. The worst value and the",
+             "status of each row are the sign-off command's own, over the row's corners or samples.", ""]
+    lines += list_table(["Row", "Limit", "Typical", "Worst (where)", "Source", "Run", "Status"], body)
+    return "\n".join(lines) + "\n"
+
+
+def crossings_table(config, run_dir, log, command, corners):
+    rows = load_config(config)
+    spec = Path(run_dir) / "spec"
+    values = read_values(spec / "values.csv")
+    verdicts = read_verdicts(spec / "table.md")
+    figures = read_figures(log)
+    label = run_label(spec / "values.csv", command)
+
+    body = []
+    for row in rows:
+        entries = {entry[0]: entry for entry in values.get(row["name"], [])}
+        if not entries:
+            continue
+        verdict = verdicts.get(row.get("about", row["name"]))
+        if verdict is None:
+            raise ResultsError(f"{spec / 'table.md'}: no verdict for row {row['name']}")
+        unit = verdict["Unit"]
+        cells = [number(entries[corner][1]) if corner in entries else "no figure" for corner in corners]
+        body.append([row["name"], f"{verdict['Limit']} {unit}".strip()] + cells +
+                    [f"{verdict['Status']}, worst at {verdict['Where']}"])
+    if not body:
+        raise ResultsError(f"{spec / 'values.csv'}: no row has a value at the crossings")
+
+    lines = [f".. generated by python3 -m ct.results crossings from {spec}; edit the generator, not this file",
+             "", f"Generated by ``python3 -m ct.results crossings`` from the run {label}.", "",
+             "Rows", "^^^^", ""]
+    lines += list_table(["Row", "Limit"] + corners + ["Status over the crossings"], body)
+    for bench in sorted(figures):
+        printed = figures[bench]
+        names = list(dict.fromkeys(name for corner in corners for name in printed.get(corner, {})))
+        table = [[name] + [number(printed[corner][name]) if name in printed.get(corner, {}) else "no figure"
+                           for corner in corners] for name in names]
+        lines += ["", f"Bench {bench}", "^" * (len(bench) + 6), ""]
+        lines += list_table(["Figure"] + corners, table)
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m ct.results")
+    parser.add_argument("--config", default="signoff/channel.toml")
+    parser.add_argument("--run", default="build/signoff/channel", help="the run's output folder")
+    parser.add_argument("--command", default="signoff run signoff/channel.toml")
+    parser.add_argument("--crossings", metavar="LOG", help="the signoff sim log of a crossings run")
+    parser.add_argument("--corners", default="slow_cold,fast_hot,slow_low_rc,fast_high_rc")
+    parser.add_argument("output")
+    args = parser.parse_args(argv)
+    try:
+        if args.crossings:
+            text = crossings_table(args.config, args.run, args.crossings, args.command, args.corners.split(","))
+        else:
+            text = results_table(args.config, args.run, args.command)
+    except ResultsError as error:
+        print(f"results: {error}", file=sys.stderr)
+        return 1
+    Path(args.output).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

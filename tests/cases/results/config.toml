@@ -1,0 +1,17 @@
+include = "tests/cases/results/limits.toml"
+
+[[spec]]
+name = "disc_hold"
+about = "time from a firing to the removal of the hysteresis"
+figure = "disc.hold_ns"
+unit = "ns"
+min = 25
+max = 40
+
+[[spec]]
+name = "disc_offset"
+about = "spread of the untrimmed trip point"
+figure = "offset.trip_pe"
+max = 5
+samples = 10
+statistic = "sigma"

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trains logic sizing test demo pending crossings clean
+.PHONY: all trains logic sizing test demo pending results crossings clean
 
 all: trains logic sizing
 
@@ -30,6 +30,10 @@ test: all pending
 
 demo: all
 	signoff sim signoff/channel.toml timing --corner tt
+
+# after signoff run signoff/channel.toml
+results:
+	$(PYTHON) -m ct.results doc/results.rst
 
 # outside CI: the block benches and the timing bench at the crossings, then the document's table
 CROSSINGS := slow_cold,fast_hot,slow_low_rc,fast_high_rc

@@ -1,4 +1,4 @@
-* bench disc, the discriminator alone: trip points, hysteresis and its timer, delay, current, input capacitance
+* bench disc, the discriminator alone
 .include ../cells/ct_disc.spice
 
 .param vdd=1.8

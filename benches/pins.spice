@@ -1,4 +1,4 @@
-* chip pins of the channel: each code bit from a level through 1 kOhm, and hit loaded by a kit buffer and 20 fF
+* chip pins: code bits through 1 kOhm, hit loaded by a kit buffer and 20 fF
 .subckt ct_pins dly0 dly1 dly_en thr0 thr1 thr2 thr3 thr4 thr5 hit vdd
 
 vdly0 ndly0 0 {vdd*(dly-2*floor(dly/2))}

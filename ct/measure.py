@@ -43,7 +43,6 @@ def _trace(t, y):
 
 
 def _window(t, y, t0, t1):
-    """The samples inside [t0, t1] with interpolated end points."""
     if not t1 > t0:
         raise MeasureError(f"window [{t0}, {t1}] is empty")
     if t0 < t[0] or t1 > t[-1]:
@@ -68,7 +67,6 @@ def window_std(t, y, t0, t1):
 
 
 def crossings(t, y, level, edge):
-    """Linearly interpolated times where y passes `level` on a rising or falling edge."""
     t, y = _trace(t, y)
     if not np.isfinite(level):
         raise MeasureError(f"crossing level {level} is not finite")
@@ -132,7 +130,6 @@ def half_peak_time(t, y, base_t0, base_t1, after):
 
 
 def rise_above(t, y, base_t0, base_t1, after):
-    """Largest rise of y above its baseline mean over [base_t0, base_t1], from `after` on."""
     t, y = _trace(t, y)
     baseline = window_mean(t, y, base_t0, base_t1)
     if not t[0] <= after < t[-1]:
@@ -144,7 +141,6 @@ def rise_above(t, y, base_t0, base_t1, after):
 
 
 def step_min(values):
-    """Smallest difference between neighbouring entries, positive when they increase."""
     try:
         values = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
@@ -215,7 +211,6 @@ def phase_margin(freq, loop_gain):
 
 
 def peak_deviation(t, y, quiet_t0, quiet_t1, t0, t1):
-    """Largest absolute deviation over [t0, t1] from the mean over the quiet window."""
     t, y = _trace(t, y)
     reference = window_mean(t, y, quiet_t0, quiet_t1)
     _, values = _window(t, y, t0, t1)

@@ -1,9 +1,3 @@
-"""Figures of the plain bench decks, from the files that each deck writes into its run folder.
-
-Run by signoff after a deck as ``python3 -m ct.post BENCH`` in the run folder; prints
-``name = value`` lines.
-"""
-
 import os
 import sys
 from pathlib import Path
@@ -26,7 +20,6 @@ def table(name, *need):
 
 
 def transimpedance(name="rt.txt"):
-    """R_T: |vo| for 1 A into in at 1 MHz with the delay path disabled."""
     data = table(name, VO)
     return float(abs(measure.ac_at(data[data.scale], data[VO], 1e6)))
 
@@ -76,7 +69,6 @@ def device_totals(names):
 
 
 def noise_shares(spectrum, peak, groups=NOISE_GROUPS):
-    """Input-referred rms of each group of devices, in uA: its integrated output noise over the peak."""
     freq = spectrum[spectrum.scale]
     totals = device_totals(list(spectrum))
     shares = {}
@@ -115,12 +107,11 @@ def power():
 
 
 def middlebrook(voltage_ratio, current_ratio):
-    """Loop gain from the voltage and the current injection ratios at one break."""
     return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
 
 
 def loop_gain(name, driving, driven, probe):
-    """Loop gain at a break with a series probe source (1 V, then 0 V beside a 1 A shunt source)."""
+    # series probe at 1 V for the first file, then 0 V beside a 1 A shunt source for the second
     voltage = table(f"{name}_v.txt", driving, driven, probe)
     current = table(f"{name}_i.txt", driving, driven, probe)
     voltage_ratio = -voltage[driving] / voltage[driven]

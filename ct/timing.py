@@ -1,10 +1,3 @@
-"""Timing bench of the channel: sets the threshold from the DAC and the baseline, then plays MIPs.
-
-Run by signoff as a command bench, once for each corner and sample:
-``python3 -m ct.timing [--delay CODE] [--train NAME] [--mips N]`` for the MIP run, or
-``python3 -m ct.timing --offset`` for the discriminator's trip point alone.
-"""
-
 import argparse
 import os
 import subprocess
@@ -79,7 +72,6 @@ xpins dly0 dly1 dly_en thr0 thr1 thr2 thr3 thr4 thr5 hit vdd ct_pins
 """
 
     def photoelectron(self, dly):
-        """Mean single-cell amplitude at vo, in mV."""
         body = self.channel("single", dly, 1, 32) + f"""
 .control
 set wr_singlescale
@@ -93,7 +85,6 @@ wrdata single.txt {VO}
         return measure.rise_above(single[single.scale], single[VO], *BASE, CELL_TIME) * 1e3
 
     def transfer(self, dly):
-        """vo and vbl at the operating point for every threshold code."""
         steps = "\n".join(f"alterparam thr={code}\nreset\nop\necho transfer {code}\nprint {VO} {VBL}"
                           for code in range(64))
         body = self.channel("single", dly, 1, 0) + f"""
@@ -116,7 +107,7 @@ wrdata {name}.txt {VO} {VBL} {HIT}
         return data
 
     def trip(self):
-        """Rising trip point of the discriminator alone, inp - inn in mV, from a slow ramp."""
+        # inp - inn in mV at the first rising edge on a slow ramp
         body = f""".include {ROOT}/benches/pins.spice
 vdd vdd 0 {self.vdd}
 ibias vdd ibias 20u
@@ -142,7 +133,6 @@ wrdata trip.txt v(ramp) v(hit)
 
 
 def parse_transfer(log):
-    """vo and vbl for codes 0 to 63 from the printed operating points."""
     values = {}
     code = None
     for number, line in enumerate(log.splitlines(), start=1):

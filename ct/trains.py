@@ -173,9 +173,8 @@ def write_train(train, path):
     data = path.with_suffix(".txt")
     data.write_text("".join(f"{spice_number(t):.6e} {v}\n" for t, v in points))
     name = f"ct_train_{train.name}"
-    # The train is played by XSPICE filesource as volts in mA on node drive, into a 1 mS
-    # transconductor. filesource sets no breakpoint at each 20 ps corner, so the record takes a
-    # quarter of the time of a pwl source; decks must cap the step at 20 ps (tran 20p T 0 20p).
+    # filesource sets no breakpoint at each 20 ps corner, which makes the record four times faster
+    # than a pwl source, so decks must cap the step at 20 ps (tran 20p T 0 20p)
     lines = [f".subckt {name} cathode cell",
              f"atrain %vd([drive 0]) {name}_wave",
              f'.model {name}_wave filesource (file="{data}" amploffset=[0] amplscale=[1]',

@@ -9,12 +9,12 @@ back into ``sum``, so that every dark-count pulse collapses into a short spike. 
 transimpedance stage (ct_tia, Rf = 3 kOhm) holds ``sum`` at ``vbl`` and gives ``vo``. A 6-bit DAC
 (ct_dac) sources the threshold current into ``sum`` less a fixed 6.5 uA pedestal, and the
 discriminator (ct_disc) fires ``hit`` when ``vo`` rises through ``vbl``. Its one-sided hysteresis
-(about 35 mV) is removed 26 to 39 ns after each firing. ct_ctrl decodes the pins into the selects,
+(about 36 mV) is removed 29 to 35 ns after each firing. ct_ctrl decodes the pins into the selects,
 and ct_bias makes every bias from the 20 uA bench current.
 
-Every figure below is from the schematic with estimated wire loads (no layout is drawn yet), from
-the whole run ``signoff run signoff/channel.toml`` of the commit that adds this page, unless the
-row says otherwise.
+Every figure below is from the schematic with estimated wire loads (no layout is drawn yet). The
+operating figures come from the whole run ``signoff run signoff/channel.toml`` of the first cut, and
+the results table names its own run.
 
 Pins
 ----
@@ -78,139 +78,11 @@ Operating figures at the typical corner
 Results
 -------
 
-The table gives the worst value over the corners (tt, ss_hot, ss_cold and ff_cold) and where it
-falls. The complete table, with each row's least and greatest value, is ``spec/table.md`` of the
-run.
+The table is written by ``make results`` from the last whole sign-off run. Each row's worst value
+and status are the sign-off command's own, over the corners tt, ss_hot, ss_cold and ff_cold, or over
+the samples where the row has them. The crossings outside CI are in the crossings document.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Worst
-     - Where
-     - Status
-   * - function (one MIP, one firing)
-     - 1
-     - 1
-     - every corner
-     - met
-   * - timing (firing after the MIP starts)
-     - 0 to 5 ns
-     - 3.33 ns
-     - ss_hot
-     - met
-   * - timing_threshold
-     - 60 to 66 p.e.
-     - 61.4 p.e.
-     - ss_cold
-     - met
-   * - cancellation (code 3 over disabled)
-     - 0.5 or less
-     - 0.39
-     - ss_cold
-     - met
-   * - cancellation_mismatch (10 samples)
-     - 0.5 or less
-     - 0.25
-     - tt
-     - met
-   * - delay_lowest (code 0)
-     - 0.25 ns or less
-     - 0.16 ns
-     - ff_cold
-     - met
-   * - delay_highest (code 3)
-     - 0.45 ns or more
-     - 0.54 ns
-     - ff_cold
-     - met
-   * - delay_monotonic (smallest step)
-     - 0.001 ns or more
-     - 0.12 ns
-     - ff_cold
-     - met
-   * - input_impedance at 10 MHz
-     - 20 Ohm or less
-     - 3.6 Ohm
-     - ss_hot
-     - met
-   * - noise
-     - 3 uA or less
-     - 4.18 uA
-     - ss_hot
-     - not met
-   * - supply_coupling
-     - 2 uA or less
-     - 20.6 uA
-     - ss_cold
-     - not met
-   * - power
-     - 10 mW or less
-     - 9.08 mW
-     - tt
-     - met
-   * - conveyor_stability
-     - 45 deg or more
-     - 58.7 deg
-     - ff_cold
-     - met
-   * - tia_stability
-     - 45 deg or more
-     - 81.7 deg
-     - ff_cold
-     - met
-   * - model_agreement, toa_jitter
-     - 15 %, 30 ps
-     - not measured
-     -
-     - the model is not built
-   * - logic_bench, logic_reset, logic_slack, logic_routing
-     - 0, 0, 0 ns, 0
-     - not measured
-     -
-     - the logic's bench and flow are not built
-
-The project's own rows:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Worst
-     - Where
-     - Status
-   * - function_code0 (two MIPs at delay code 0)
-     - 2 firings
-     - 4
-     - ss_cold
-     - not met
-   * - disc_offset (trip point sigma, 10 samples)
-     - 5 p.e. or less
-     - 3.1 p.e.
-     - tt
-     - met
-   * - dac_monotonic, dac_dnl
-     - monotonic, 0.5 LSB
-     - monotonic, 0.23 LSB
-     - tt sample 5
-     - met
-   * - disc_delay (10 p.e. overdrive)
-     - 1.5 ns or less
-     - 1.27 ns
-     - ss_hot
-     - met
-   * - disc_hold
-     - 25 to 40 ns
-     - 39.1 ns
-     - ss_hot
-     - met
-   * - disc_input
-     - 50 fF or less
-     - 49.3 fF
-     - ss_hot
-     - met
+.. include:: results.rst
 
 Noise breaks down at ss_hot into 3.0 uA from the conveyor, 2.9 uA from the devices on ``sum`` and
 0.4 uA from the sensor's resistors, each in the row's own terms. Supply coupling comes mostly from

@@ -90,6 +90,26 @@ sets no breakpoints, with the step capped at the 20 ps bin. On the MIP record at
 ``vo`` by at most 0.26 mV (0.3 p.e.) and the firing by 0.2 ps against the pwl form, and the record
 with the logic's transistors takes 47 s on one thread.
 
+Hysteresis hold and input capacitance at the crossings
+------------------------------------------------------
+
+The first hold timer discharged 0.8 pF through 24 kOhm of res_high_po, with a keeper that lifted
+its end level. The disc bench read 26.2 to 39.1 ns over the corners but 19.7 to 79.6 ns at the
+crossings, because the kit's resistor and capacitor corners move the RC product by 1.8 to 1 and
+the keeper's current stretched the fast corners further. The timer is now precharged to vdd and
+discharged by 10 uA mirrored from ``vbn``, so the hold is C times the inverter's swing over a
+current set by ``ibias``. With a MIM capacitor the hold read 25.2 to 39.2 ns over the corners and
+crossings, since that capacitor moves by about 12 % either way with the cap corner. An nfet gate,
+which stays in inversion over the whole ramp, reads 28.6 to 35.1 ns (disc bench, every corner and
+crossing, ``signoff sim crossings/crossings.toml disc --corner NAME``).
+
+The input pair of 82 by 0.35 um read 55.1 fF at ff, 85 C and 1.71 V against the 50 fF limit.
+At 70 um it read 48.8 fF there, too close to the limit, so the pair is now 60 um wide and reads
+43.3 fF at that crossing and 35.8 fF at tt. The smaller pair raised the hysteresis from 35.9 to
+38.8 mV at tt, so the hysteresis source went from 33 to 30.5 um and gives 35.8 mV again. The trip
+point's mismatch sigma rose from 3.08 to 3.50 p.e. (offset bench, 10 samples at tt), within the
+5 p.e. of the row disc_offset, and disc_delay stays at 1.06 ns at tt and 1.28 ns at ss_hot.
+
 Attempts on the rows still open
 -------------------------------
 

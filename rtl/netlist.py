@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Synthesises ct_ctrl onto sky130_fd_sc_hd cells with Yosys and writes it as a SPICE subcircuit."""
 
 import argparse
 import json
@@ -102,7 +101,6 @@ def read_design(path):
 
 
 def kit_ports(text):
-    """Pin order and transistor count of every subcircuit in the kit's SPICE."""
     cells, name = {}, None
     for line in text.splitlines():
         words = line.split()
@@ -155,7 +153,6 @@ def net_names(module, ports):
 
 
 def netlist(design, cells, top=TOP, ports=PORTS):
-    """The subcircuit text, and its cell and transistor counts."""
     module = module_of(design, top)
     names, outputs = net_names(module, ports)
     internal = []

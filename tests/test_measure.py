@@ -146,6 +146,12 @@ def test_half_peak_on_a_curved_rise():
     assert result.peak_time == pytest.approx(13.0)
 
 
+def test_half_peak_in_a_later_segment_than_a_third():
+    t = np.array([0.0, 5.0, 10.0, 11.0, 12.0, 14.0, 20.0])
+    y = np.array([0.0, 0.0, 0.0, 0.8, 2.0, 0.0, 0.0])
+    assert half_peak_time(t, y, 0.0, 9.0, 9.0).time == pytest.approx(11 + 0.2 / 1.2)
+
+
 def test_half_peak_of_negative_pulse():
     t, y = pulse(0.3, [0, 0, 0, -2.0, 0, 1.0, 0, 0, 0])
     result = half_peak_time(t, y, 0.0, 9.0, 9.0)
@@ -285,6 +291,29 @@ def test_three_pole_phase_margin_past_minus_180():
     assert result.degrees == pytest.approx(expected, abs=0.3)
 
 
+def piecewise_loop(phases):
+    # |T| falls through 1, rises through it and falls again; straight lines in log-log between decades
+    freq = np.logspace(3, 8, 6)
+    magnitude = np.array([100.0, 10.0, 0.5, 2.0, 0.1, 0.01])
+    return freq, magnitude * np.exp(1j * np.radians(phases))
+
+
+def crossing_answer(f0, m0, m1, p0, p1):
+    fraction = math.log(m0) / (math.log(m0) - math.log(m1))
+    return 180 + p0 + fraction * (p1 - p0), f0 * 10 ** fraction
+
+
+@pytest.mark.parametrize("phases, crossing", [
+    ([-10, -60, -100, -120, -150, -170], (1e6, 2.0, 0.1, -120, -150)),
+    ([-10, -120, -130, -100, -80, -80], (1e4, 10.0, 0.5, -120, -130)),
+])
+def test_phase_margin_takes_the_worst_of_several_crossings(phases, crossing):
+    degrees, crossover = crossing_answer(*crossing)
+    result = phase_margin(*piecewise_loop(phases))
+    assert result.degrees == pytest.approx(degrees, abs=1e-9)
+    assert result.crossover == pytest.approx(crossover, rel=1e-9)
+
+
 def test_phase_margin_of_inverted_loop_fails():
     freq, loop = two_pole_loop(1000.0, 1e3, 1e6)
     with pytest.raises(MeasureError, match="sign"):
@@ -356,3 +385,36 @@ def test_rise_above_fails_without_a_rise():
     t, y = bipolar(-2e-3, -1e-3)
     with pytest.raises(MeasureError):
         rise_above(t, y, 5e-9, 9.9e-9, 10e-9)
+
+
+@pytest.mark.parametrize("level", [float("nan"), float("inf")])
+def test_crossing_level_must_be_finite(level):
+    with pytest.raises(MeasureError):
+        crossings([0.0, 1.0], [0.0, 1.0], level, "rise")
+
+
+@pytest.mark.parametrize("low, high", [(float("nan"), 1.2), (0.6, float("nan")), (-float("inf"), float("inf"))])
+def test_rising_edge_levels_must_be_finite(low, high):
+    with pytest.raises(MeasureError):
+        rising_edges([0.0, 1.0], [0.0, 1.8], low, high)
+
+
+@pytest.mark.parametrize("after", [float("nan"), -1e-9, 40e-9, 41e-9])
+def test_search_start_outside_the_record_fails(after):
+    t, y = bipolar(2e-3, -5e-3)
+    with pytest.raises(MeasureError):
+        rise_above(t, y, 5e-9, 9.9e-9, after)
+    with pytest.raises(MeasureError):
+        half_peak_time(t, y, 5e-9, 9.9e-9, after)
+
+
+@pytest.mark.parametrize("function", [rise_above, half_peak_time])
+def test_nan_in_a_record_fails(function):
+    t, y = bipolar(2e-3, -5e-3)
+    y[2000] = float("nan")
+    with pytest.raises(MeasureError):
+        function(t, y, 5e-9, 9.9e-9, 10e-9)
+    with pytest.raises(MeasureError):
+        crossings(t, y, 0.701, "rise")
+    with pytest.raises(MeasureError):
+        rising_edges(t, y, 0.7005, 0.701)

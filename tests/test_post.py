@@ -127,11 +127,15 @@ def dense_margin(second_cap):
     return 180 + np.degrees(np.angle(gain[k])), freq[k]
 
 
-def test_stability_figures(monkeypatch, cases, tmp_path, ngspice):
-    shutil.copy(cases / "post_loops.cir", tmp_path)
-    done = subprocess.run([ngspice, "-b", "post_loops.cir"], cwd=tmp_path, capture_output=True, text=True,
+def simulate_loops(cases, folder, ngspice):
+    shutil.copy(cases / "post_loops.cir", folder)
+    done = subprocess.run([ngspice, "-b", "post_loops.cir"], cwd=folder, capture_output=True, text=True,
                           timeout=60)
     assert done.returncode == 0, done.stdout + done.stderr
+
+
+def test_stability_figures(monkeypatch, cases, tmp_path, ngspice):
+    simulate_loops(cases, tmp_path, ngspice)
     result = figures(monkeypatch, tmp_path, "stability")
     for name, cap in (("conveyor", 0.530516e-12), ("tia", 53.0516e-15)):
         degrees, crossover = dense_margin(cap)
@@ -139,6 +143,14 @@ def test_stability_figures(monkeypatch, cases, tmp_path, ngspice):
         assert result[f"{name}_crossover_mhz"] == pytest.approx(crossover / 1e6, rel=1e-3)
     assert result["conveyor_pm_deg"] == pytest.approx(31.7, abs=0.1)
     assert result["tia_pm_deg"] == pytest.approx(73.0, abs=0.1)
+
+
+def test_stability_with_a_garbled_file_fails(monkeypatch, cases, tmp_path, ngspice):
+    simulate_loops(cases, tmp_path, ngspice)
+    lines = (tmp_path / "tia_i.txt").read_text().splitlines()
+    (tmp_path / "tia_i.txt").write_text("\n".join(lines[:40] + [lines[40][:30]] + lines[41:]) + "\n")
+    with pytest.raises(wrdata.WrdataError):
+        figures(monkeypatch, tmp_path, "stability")
 
 
 def test_main_prints_each_figure(monkeypatch, cases, capsys):

@@ -10,7 +10,6 @@ CORNERS = ["slow_cold", "fast_hot"]
 
 
 def table_rows(text):
-    """Cells of each list-table row, by the row's first cell."""
     rows = {}
     current = None
     for line in text.splitlines():
@@ -46,7 +45,13 @@ def test_results_table(cases):
     assert rows["noise"][6] == "missed, pending"
     assert rows["model_agreement"][4] == "model"
     assert rows["disc_offset"][2:4] == ["3.504", "3.5036 (tt, sigma of 10 samples)"]
-    assert rows["disc_hold"][2:6] == ["not measured", "not measured", "", "not run"]
+    assert rows["disc_hold"][1:6] == ["at least 25 ns, at most 40 ns", "not measured", "not measured", "", "not run"]
+
+
+def test_limits_are_written_from_the_configuration():
+    assert results.limit_text({"min": 1, "max": 1}) == "exactly 1"
+    assert results.limit_text({"min": 0.45, "unit": "ns"}) == "at least 0.45 ns"
+    assert results.limit_text({"max": 5}) == "at most 5"
 
 
 def test_crossings_table(cases):
@@ -54,7 +59,7 @@ def test_crossings_table(cases):
     text = results.crossings_table(CONFIG, run, run / "sim.log", "make crossings", CORNERS)
     rows = table_rows(text)
     assert rows["Row"] == ["Row", "Limit", "slow_cold", "fast_hot", "Status over the crossings"]
-    assert rows["disc_hold"][1:] == ["at least 25, at most 40 ns", "35.05", "19.66",
+    assert rows["disc_hold"][1:] == ["at least 25 ns, at most 40 ns", "35.05", "19.66",
                                      "missed on the schematic, worst at fast_hot"]
     assert rows["delay_lowest"][2:4] == ["no figure", "0.131"]
     assert rows["cin_ff"][1:] == ["28.53", "55.12"]

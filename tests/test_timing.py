@@ -42,6 +42,12 @@ def test_hit_high_from_the_start_counts_as_a_firing():
     assert edges[0] == 0.0
 
 
+def test_a_start_between_the_levels_is_no_firing():
+    levels = [0.5 * VDD, 0, 0, VDD, 0]
+    edges = timing.hits_of(record(levels), VDD)
+    assert edges == [pytest.approx(2.7e-9, abs=1e-12)]
+
+
 def test_a_glitch_below_the_high_level_is_no_hit():
     levels = [0, 0, 0.6 * VDD, 0, 0]
     assert timing.hits_of(record(levels), VDD) == []
@@ -75,7 +81,7 @@ def test_bench_without_the_signoff_netlist_fails(monkeypatch):
 # the whole bench on written records
 
 class CannedBench(timing.Bench):
-    """Copies a case folder's records in place of each ngspice run."""
+    # the case folder's records stand in for each ngspice run
 
     def __init__(self, case):
         super().__init__()

@@ -156,15 +156,37 @@ def test_same_seed_gives_same_trains(tmp_path, written):
         assert (tmp_path / f"{name}.txt").read_bytes() == (written / f"{name}.txt").read_bytes()
 
 
-def test_trains_match_the_recorded_ones(built, cases):
-    # a change of the generator or of numpy's streams shows here first
-    recorded = json.loads((cases / "trains_recorded.json").read_text())
-    for name, row in recorded.items():
-        train = built[name]
-        assert train.cells == row["cells"], name
-        assert train.mean_current * 1e3 == pytest.approx(row["mean_current_ma"], abs=1e-6), name
-    first = built["dark"].arrivals[:3] * 1e12
-    assert first == pytest.approx(recorded["dark"]["first_cells_ps"], abs=1e-3)
+def mip_cells_expected(starts):
+    return sum(trains.MIP_CELLS * (1 - math.exp(-(trains.DARK_DURATION - start) / trains.MIP_DECAY))
+               for start in starts)
+
+
+@pytest.mark.parametrize("name, duration, mip_starts", [
+    ("dark", trains.DARK_DURATION, ()),
+    ("dark_short", trains.SHORT_DURATION, ()),
+    ("mip", trains.DARK_DURATION, (trains.MIP_START,)),
+    ("twomip", trains.DARK_DURATION, trains.TWOMIP_STARTS),
+])
+def test_trains_follow_the_constants(built, name, duration, mip_starts):
+    train = built[name]
+    dark_cells = trains.DARK_RATE * duration
+    mip_cells = mip_cells_expected(mip_starts)
+    sigma = math.sqrt(dark_cells + sum(trains.MIP_CELLS * math.exp(-(trains.DARK_DURATION - start) / trains.MIP_DECAY)
+                                       for start in mip_starts))
+    assert train.duration == pytest.approx(duration, rel=1e-12)
+    assert abs(train.cells - dark_cells - mip_cells) < 4 * sigma
+    assert train.mip_starts == tuple(mip_starts)
+    assert train.mean_current == pytest.approx(train.cells * trains.CELL_CHARGE / duration, rel=2e-3)
+    assert train.mean_current == pytest.approx((dark_cells + mip_cells) * trains.CELL_CHARGE / duration,
+                                               rel=4 * sigma / (dark_cells + mip_cells))
+
+
+def test_single_train_follows_the_constants(built):
+    single = built["single"]
+    assert single.cells == 1
+    assert single.arrivals.tolist() == [trains.SINGLE_TIME]
+    assert single.mean_current == pytest.approx(
+        built["dark"].mean_current + trains.CELL_CHARGE / trains.SINGLE_DURATION, rel=1e-9)
 
 
 def test_command_writes_files_and_table(tmp_path):

@@ -24,32 +24,11 @@ gm/ID and delay tables that ngspice generates.
 
 ## Results
 
-Figures at the typical corner from the whole run `signoff run signoff/channel.toml` of the commit
-that adds this table, on the schematic with estimated wire loads (no layout is drawn yet). The status
-covers every corner (tt, ss_hot, ss_cold, ff_cold); `doc/datasheet.rst` gives each row's worst value.
-
-| Row | Limit | tt | Status over the corners |
-|---|---|---|---|
-| function_tt, function: one MIP in 55 GHz dark | 1 firing | 1 | met |
-| timing: firing after the MIP starts | 0 to 5 ns | 2.73 ns | met |
-| timing_threshold | 60 to 66 p.e. | 62.3 p.e. | met |
-| cancellation: code 3 over disabled | 0.5 or less | 0.235 | met |
-| cancellation_mismatch: 10 samples at tt | 0.5 or less | 0.25 at worst | met |
-| delay_lowest: code 0 | 0.25 ns or less | 0.126 ns | met |
-| delay_highest: code 3 | 0.45 ns or more | 0.746 ns | met |
-| delay_monotonic: smallest step | 0.001 ns or more | 0.192 ns | met |
-| input_impedance at 10 MHz | 20 Ohm or less | 2.97 Ohm | met |
-| noise (ss_hot only) | 3 uA or less | 4.18 uA at ss_hot | not met, pending |
-| supply_coupling | 2 uA or less | 14.2 uA | not met, pending |
-| power (tt only) | 10 mW or less | 9.08 mW | met |
-| conveyor_stability | 45 deg or more | 64.1 deg | met |
-| tia_stability | 45 deg or more | 82.9 deg | met |
-| model_agreement, toa_jitter (stretch) | 15 %, 30 ps | not measured | pending: no model yet |
-| logic_bench, logic_reset, logic_slack, logic_routing | 0, 0, 0 ns, 0 | not measured | pending: no bench or flow yet |
-| function_code0 (own row): two MIPs at delay code 0 | 2 firings | 2 | 4 at ss_cold, pending |
-| disc_offset (own row): trip point sigma, 10 samples | 5 p.e. or less | 3.08 p.e. | met |
-| dac_monotonic, dac_dnl (own rows) | monotonic, 0.5 LSB | monotonic, 0.23 LSB | met |
-| disc_delay, disc_hold, disc_input (own rows) | 1.5 ns, 25 to 40 ns, 50 fF | 1.05 ns, 32.0 ns, 45.1 fF | met |
+The results of the last whole sign-off run, with each row's limit, typical and worst value, its
+source and the run, are in `doc/results.rst`, which the datasheet includes. After
+`signoff run signoff/channel.toml`, `make results` writes that file again from the run's
+`build/signoff/channel/spec/` folder. The crossings that CI does not run are in `doc/crossings.rst`
+(`make crossings`).
 
 The longest transient, a 250 ns record of the whole channel with the logic's transistors, takes
 47 s on one thread. The whole `.ci/run` took 8.2 minutes in a clean clone on this machine's 8 cores

@@ -42,11 +42,13 @@ CROSSING_JOBS ?= 2
 
 crossings: all
 	mkdir -p build
-	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
-		-j $(CROSSING_JOBS) --out build/crossings > build/crossings.log 2>&1; \
-		status=$$?; cat build/crossings.log; exit $$status
-	$(PYTHON) -m ct.results --config crossings/crossings.toml --run build/crossings --crossings build/crossings.log \
-		--corners $(CROSSINGS) --command "make crossings" doc/crossings_table.rst
+	status=0; commit=$$(git describe --always --dirty); \
+		signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+		-j $(CROSSING_JOBS) --out build/crossings > build/crossings.log 2>&1 || status=$$?; \
+		cat build/crossings.log; \
+		$(PYTHON) -m ct.results --config crossings/crossings.toml --run build/crossings \
+		--crossings build/crossings.log --corners $(CROSSINGS) --command "make crossings" \
+		--commit "$$commit" doc/crossings_table.rst && exit $$status
 
 clean:
 	rm -rf build

@@ -168,11 +168,14 @@ def run_stamp(values_path):
     return f"{stamp:%Y-%m-%d %H:%M} UTC"
 
 
-def run_label(values_path, command):
-    return f"``{command}``, whose values were written {run_stamp(values_path)}, on commit {git_state()}"
+def run_label(values_path, command, commit=None):
+    if commit:
+        return f"``{command}`` on commit {commit}, whose values were written {run_stamp(values_path)}"
+    return (f"``{command}``, whose values were written {run_stamp(values_path)}, and the tree at commit "
+            f"{git_state()} when this file was written")
 
 
-def results_table(config, run_dir, command):
+def results_table(config, run_dir, command, commit=None):
     rows = load_config(config)
     spec = Path(run_dir) / "spec"
     values = read_values(spec / "values.csv")
@@ -182,7 +185,7 @@ def results_table(config, run_dir, command):
     if unknown:
         raise ResultsError(f"{spec / 'values.csv'}: rows not in {config}: {', '.join(unknown)}")
 
-    label = run_label(spec / "values.csv", command)
+    label = run_label(spec / "values.csv", command, commit)
     stamp = run_stamp(spec / "values.csv")
     body = []
     for row in rows:
@@ -202,13 +205,13 @@ def results_table(config, run_dir, command):
     return "\n".join(lines) + "\n"
 
 
-def crossings_table(config, run_dir, log, command, corners):
+def crossings_table(config, run_dir, log, command, corners, commit=None):
     rows = load_config(config)
     spec = Path(run_dir) / "spec"
     values = read_values(spec / "values.csv")
     verdicts = read_verdicts(spec / "table.md")
     figures = read_figures(log)
-    label = run_label(spec / "values.csv", command)
+    label = run_label(spec / "values.csv", command, commit)
 
     body = []
     for row in rows:
@@ -245,13 +248,15 @@ def main(argv=None):
     parser.add_argument("--command", default="signoff run signoff/channel.toml")
     parser.add_argument("--crossings", metavar="LOG", help="the signoff sim log of a crossings run")
     parser.add_argument("--corners", default="slow_cold,fast_hot,slow_low_rc,fast_high_rc")
+    parser.add_argument("--commit", help="the commit that the run simulated, where it is known")
     parser.add_argument("output")
     args = parser.parse_args(argv)
     try:
         if args.crossings:
-            text = crossings_table(args.config, args.run, args.crossings, args.command, args.corners.split(","))
+            text = crossings_table(args.config, args.run, args.crossings, args.command, args.corners.split(","),
+                                   args.commit)
         else:
-            text = results_table(args.config, args.run, args.command)
+            text = results_table(args.config, args.run, args.command, args.commit)
     except ResultsError as error:
         print(f"results: {error}", file=sys.stderr)
         return 1

@@ -71,11 +71,29 @@ Running
 
 ``make crossings`` runs the benches with ``signoff sim`` into ``build/crossings``, keeps the command's
 output in ``build/crossings.log``, and writes ``doc/crossings_table.rst`` from both with
-``python3 -m ct.results --crossings``. The run takes about 40 minutes on two cores and must not
-share them with another simulation (``CROSSING_JOBS=1`` halves its use). A row that a bench cannot
-measure shows "no figure" in the table.
+``python3 -m ct.results --crossings``. The run took 8 minutes on one core
+(``CROSSING_JOBS=1``). The target writes the table when rows are missed, and then fails. A figure
+that a bench did not print shows "no figure" in the table.
 
 Results
 -------
 
 .. include:: crossings_table.rst
+
+Findings
+--------
+
+In the run named above (commit 07abd17, schematic with estimated wire loads), every row held at every
+crossing except delay_lowest. At fast_hot the delay of code 0 reads 0.276 ns against the 0.25 ns
+limit, while the sign-off corners read 0.16 ns at most. Its cause has not been traced, and the case
+is not yet mended in ct_dled.
+
+Two figures passed near their limits. At fast_high_rc the threshold code is 0 and still gives
+65.8 p.e. (limit 66), since the pedestal and the mirror pair's residual already place code 0 above
+60 p.e. At slow_cold the code-0 delay reads -0.028 ns, so the delayed copy's half-peak comes before
+the direct one's. It meets the lone maximum, although a negative delay means that the delayed
+copy leads.
+
+The discriminator's hold reads 28.6 to 35.1 ns and its input capacitance 43.3 fF at most over the
+crossings.
+

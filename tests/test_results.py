@@ -1,11 +1,12 @@
 import shutil
+from pathlib import Path
 
 import pytest
 
 from ct import results
 from ct.results import ResultsError
 
-CONFIG = "tests/cases/results/config.toml"
+CONFIG = str(Path(__file__).parent / "cases" / "results" / "config.toml")
 CORNERS = ["slow_cold", "fast_hot"]
 
 
@@ -64,6 +65,12 @@ def test_crossings_table(cases):
     assert rows["delay_lowest"][2:4] == ["no figure", "0.131"]
     assert rows["cin_ff"][1:] == ["28.53", "55.12"]
     assert rows["d3_ns"][1:] == ["no figure", "0.612"]
+
+
+def test_run_label_names_the_commit(cases):
+    values = cases / "results" / "run" / "spec" / "values.csv"
+    assert results.run_label(values, "make crossings", "07abd17").startswith("``make crossings`` on commit 07abd17,")
+    assert "when this file was written" in results.run_label(values, "make crossings")
 
 
 def test_main_writes_the_file(cases, tmp_path):

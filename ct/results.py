@@ -75,8 +75,8 @@ def read_verdicts(path):
     verdicts = {}
     for number, line in enumerate(lines[2:], start=3):
         cells = split_row(line)
-        if len(cells) != len(header):
-            raise ResultsError(f"{path}:{number}: {len(cells)} cells, header has {len(header)}")
+        if cells is None or len(cells) != len(header):
+            raise ResultsError(f"{path}:{number}: not a row of {len(header)} cells")
         verdicts[cells[0]] = dict(zip(header, cells))
     return verdicts
 
@@ -138,6 +138,10 @@ def typical(entries):
     for where, value, unit, _ in entries:
         if where == "tt" or where.startswith("tt,"):
             return f"{number(value)} {unit}".strip()
+    samples = [(value, unit) for where, value, unit, _ in entries if where.startswith("tt sample ")]
+    if samples:
+        low, high = min(samples)[0], max(samples)[0]
+        return f"{len(samples)} samples, {number(low)} to {number(high)} {samples[0][1]}".strip()
     return "not run at tt"
 
 

@@ -110,6 +110,16 @@ At 70 um it read 48.8 fF there, too close to the limit, so the pair is now 60 um
 point's mismatch sigma rose from 3.08 to 3.50 p.e. (offset bench, 10 samples at tt), within the
 5 p.e. of the row disc_offset, and disc_delay stays at 1.06 ns at tt and 1.28 ns at ss_hot.
 
+Threshold code under mismatch
+-----------------------------
+
+The row function_mismatch runs the timing bench on 10 fixed-seed mismatch samples at tt. Every
+sample gave one firing, 2.69 to 2.90 ns after the MIP started, but the threshold code that reaches
+60 p.e. spread from 0 to 51 (16 without mismatch). In one sample code 0 already gave 77.3 p.e., so
+the mirror pair's residual under mismatch can move the baseline further than the pedestal allows
+for, and timing_threshold would miss there. No row judges the threshold under mismatch yet
+(``signoff sim signoff/channel.toml timing --corner tt``).
+
 Attempts on the rows still open
 -------------------------------
 

@@ -30,7 +30,8 @@ def copy_run(cases, tmp_path, name="run"):
 
 def test_config_rows_follow_the_includes():
     names = [row["name"] for row in results.load_config(CONFIG)]
-    assert names == ["delay_lowest", "delay_highest", "noise", "model_agreement", "disc_hold", "disc_offset"]
+    assert names == ["delay_lowest", "delay_highest", "noise", "model_agreement", "disc_hold", "disc_offset",
+                     "cancellation_mismatch"]
 
 
 def test_results_table(cases):
@@ -46,6 +47,7 @@ def test_results_table(cases):
     assert rows["noise"][6] == "missed, pending"
     assert rows["model_agreement"][4] == "model"
     assert rows["disc_offset"][2:4] == ["3.504", "3.5036 (tt, sigma of 10 samples)"]
+    assert rows["cancellation_mismatch"][2:4] == ["3 samples, 0.21 to 0.31", "0.31 (tt sample 2)"]
     assert rows["disc_hold"][1:6] == ["at least 25 ns, at most 40 ns", "not measured", "not measured", "", "not run"]
 
 
@@ -92,8 +94,12 @@ def test_garbled_values_fail(cases, tmp_path, line):
 def test_missing_or_garbled_table_fails(cases, tmp_path):
     run = copy_run(cases, tmp_path)
     table = run / "spec" / "table.md"
-    table.write_text(table.read_text().replace("| Least | Greatest |", "| Greatest |"))
+    text = table.read_text()
+    table.write_text(text.replace("| Least | Greatest |", "| Greatest |"))
     with pytest.raises(ResultsError, match="header"):
+        results.results_table(CONFIG, run, "signoff run")
+    table.write_text(text.replace("| delay at code 3 | at least 0.45 |", "delay at code 3 | at least 0.45 |"))
+    with pytest.raises(ResultsError, match="not a row"):
         results.results_table(CONFIG, run, "signoff run")
     table.unlink()
     with pytest.raises(ResultsError, match="no such table"):

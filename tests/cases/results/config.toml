@@ -15,3 +15,10 @@ figure = "offset.trip_pe"
 max = 5
 samples = 10
 statistic = "sigma"
+
+[[spec]]
+name = "cancellation_mismatch"
+about = "the same ratio in every sample of a fixed-seed mismatch run"
+figure = "cancel.ratio"
+max = 0.5
+samples = 3

@@ -42,6 +42,8 @@ On a fresh machine with the tools below, from a clone of this repository:
     make test     # pytest, then signoff run on every configuration in signoff/
 
 `make demo` runs the timing bench at the typical corner and prints what the channel detected.
+`make crossings` runs the crossings outside CI, and `make results` writes the results table from the
+last whole sign-off run.
 
 ## Tools
 
@@ -59,8 +61,9 @@ which CI prints.
 | top/ | the channel, included by every deck |
 | rtl/ | ct_ctrl in SystemVerilog and the script that synthesises it to a SPICE netlist |
 | benches/ | ngspice decks, the bench SiPM and the pin drivers |
-| ct/ | trains, measurements and the timing bench command (Python) |
+| ct/ | trains, measurements, the timing bench command and the results tables (Python) |
 | sizing/ | gm/ID and delay tables from ngspice (`make sizing`) and the scripts that size from them, run from that folder |
 | signoff/ | the configuration, the copy of the locked limits, and the open items |
+| crossings/ | the configuration of the crossings run outside CI (`make crossings`) |
 | tests/ | pytest cases and their inputs |
 | doc/ | datasheet, design review, design notes |

@@ -6,3 +6,4 @@
 | model against transistors on the cancellation ratio | at most 15 | 12.5 | % | tt | 12.5 | 12.5 | met on the schematic |
 | time from a firing to the removal of the hysteresis | at least 25, at most 40 |  | ns |  |  |  | not run |
 | spread of the untrimmed trip point | at most 5 | 3.5036 |  | tt, sigma of 10 samples | 3.5036 | 3.5036 | met on the schematic |
+| the same ratio in every sample of a fixed-seed mismatch run | at most 0.5 | 0.31 |  | tt sample 2 | 0.21 | 0.31 | met on the schematic |

@@ -31,17 +31,17 @@ xrbp vcp_d vcp vss sky130_fd_pr__res_high_po w=0.35 l=38
 xmbpd vcp_d vcp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.4 l=0.5 ad=0.99 as=0.99 pd=7.38 ps=7.38
 xcbp vdd vcp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* direct gate through a replica of the delayed gate's switch and resistor, plus the mirror's delay
+* direct gate
 xsdn iin vdd rd vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xsdp iin vss rd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xsdp iin vss rd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
 xrd rd gdd vss sky130_fd_pr__res_high_po w=5.73 l=3
-* 0.35 pF stands for the inverting mirror's lag, so that code 0 reads 0.05 to 0.2 ns over the corners
-xcd gdd vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* stands for the inverting mirror's lag, so that the delayed copy trails at code 0 at every corner
+xcd gdd vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * delayed gate: the same switch and resistor, then the code's capacitor
 * capacitors from the delay table of size_dled.py: 0.35, 0.55 and 0.75 ns at tt; switches sized to them
 xsln iin bypb rl vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xslp iin byp rl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
+xslp iin byp rl vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
 xrl rl gdl vss sky130_fd_pr__res_high_po w=5.73 l=3
 xc1 gdl nc1 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
 xs1 nc1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32

@@ -90,6 +90,85 @@ sets no breakpoints, with the step capped at the 20 ps bin. On the MIP record at
 ``vo`` by at most 0.26 mV (0.3 p.e.) and the firing by 0.2 ps against the pwl form, and the record
 with the logic's transistors takes 47 s on one thread.
 
+Delayed copy leading at code 0
+------------------------------
+
+The direct gate's stand-in for the inverting mirror's lag was a 0.35 pF MIM behind the same
+transmission gate and resistor as the delayed gate. At ss_cold the delay bench read -0.084 ns at
+code 0, so the delayed copy led the direct one and a cell's response began with its negative lobe.
+Runs with the stand-in removed showed why. The mirror's own lag moved only from 0.26 to 0.39 ns over
+the corners, while the stand-in's share moved from 0.10 ns (ff_cold) to 0.41 ns (ss_cold). At
+ss_cold and 1.71 V the gate's NMOS has about 0.1 V of overdrive, so the switch resistance, and with
+it the stand-in, grows where the mirror is fastest.
+
+Each gate's PMOS (lvt) is now four times wider (64 um), so the switch resistance is small beside the
+resistor and follows the PMOS mobility, and the stand-in is 0.29 pF (12 um square). The delay bench
+(``signoff sim signoff/channel.toml delay``, schematic) then read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - d0 (ns)
+     - d1 (ns)
+     - d2 (ns)
+     - d3 (ns)
+   * - tt
+     - 0.178
+     - 0.348
+     - 0.499
+     - 0.662
+   * - ss_hot
+     - 0.165
+     - 0.405
+     - 0.607
+     - 0.814
+   * - ss_cold
+     - 0.064
+     - 0.312
+     - 0.496
+     - 0.669
+   * - ff_cold
+     - 0.183
+     - 0.294
+     - 0.398
+     - 0.517
+
+The project row delay_lead holds code 0 at 20 ps or more at every corner. The same change took the
+two-MIP record at code 0 (function_code0) from four firings to two at ss_cold, because the negative
+first lobe of each dark cell at code 0 had been the cause there too, and the cancellation ratio at
+ss_cold from 0.39 to 0.26.
+
+At the fast and hot crossings the mirror's lag still grows faster than the stand-in: code 0 read
+0.327 ns at ff, 85 C, 1.71 V with low resistors and capacitors, and 0.268 ns at ff, 85 C, 1.89 V with
+high ones, against the 0.25 ns of delay_lowest. Two ways to make the stand-in follow the transistors
+were tried and not kept. An NMOS gate capacitor in moderate inversion in place of the MIM moved code
+0 by less than 15 ps at any corner. A cascode bias taken from the mirror's gate by followers is
+described under the mirror's headroom below. That crossing stays listed in signoff/pending.
+
+Mirror pair headroom at MIP currents
+------------------------------------
+
+A DC sweep of extra input current on top of the dark current, with the delay path enabled at code
+2, moves ``vo`` against ``vbl`` by the mirror pair's residual. At ss_cold (schematic, with the
+code-0 fix above) it moved by 7 mV for 1 mA, 59 mV for 2 mA and 195 mV for 3 mA. The cause is the
+stack of the delayed copy. The PMOS diode's gate ``pd`` is also the drain of the delayed copy's NMOS
+cascode, so that cascode and its main share vdd less the PMOS diode's Vsg. At 1.71 V and -30 C
+``pd`` starts at 0.80 V and falls to 0.60 V at 2 mA more, while the NMOS mains' own drains sit at
+0.23 V. The delayed cascode then leaves saturation and the delayed copy falls behind the direct one,
+whose cascode drain is held at 0.71 V by the TIA.
+
+A cascode bias taken from the mirror's gate was tried for the PMOS side (an lvt NMOS follower off
+``pd``, then also an lvt PMOS follower back up), and was not kept. The single follower shifted by
+0.63 V and left the diode side's cascode in triode at tt. With the pair, the two thresholds moved
+apart by 0.2 V between tt and ss_cold, so ``vcp`` sat above ``pd`` there and the PMOS mains went into
+triode. A cascode bias cannot make room that the stack does not have. A PMOS diode of lower Vsg
+(twice the width) would, but it raises the noise of the mains on ``sum`` and the mirror's lag, which
+the noise row and the code-0 delay at the hot crossings cannot spare. The residual stays below the
+dark baseline's own spread for the first 1 mA, so a MIP's tail no longer decides a firing at any
+corner (function_code0 gives two firings at every corner), and the channel is specified for
+linear operation up to about 2 mA above the mean dark current.
+
 Attempts on the rows still open
 -------------------------------
 

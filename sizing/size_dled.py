@@ -5,6 +5,7 @@ direct copy is the response with the delay path disabled; a code's delayed copy 
 less the code's own. The delay is the gap between their 50 % points, each of its own peak.
 """
 
+import re
 import sys
 from pathlib import Path
 
@@ -19,6 +20,7 @@ from ct import measure  # noqa: E402
 CORNERS = {"tt": ("tt", 27, 1.8, "nom"), "ss_hot": ("ss", 85, 1.71, "high"), "ff_cold": ("ff", -30, 1.89, "low")}
 SIDES = [0.0, 14.0, 18.0, 21.0, 24.0, 27.0, 30.0, 33.0]
 TARGETS = {1: 0.35, 2: 0.55, 3: 0.75}
+TAP3 = re.compile(r"^(xc3 gdl nc3 sky130_fd_pr__cap_mim_m3_1 )w=\S+ l=\S+", re.M)
 SENSOR = """.subckt sensor cathode anode cell
 cd cathode cell 14.6f
 rq cell anode 500k
@@ -34,7 +36,9 @@ cg cathode anode 36p
 def front_end(process, temp, vdd, rescap, side, enabled):
     cells = "".join((ROOT / "cells" / f"{name}.spice").read_text() for name in ("ct_bias", "ct_conveyor", "ct_dled", "ct_tia"))
     if side:
-        cells = cells.replace("xc3 gdl nc3 sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6", f"xc3 gdl nc3 sky130_fd_pr__cap_mim_m3_1 w={side} l={side}")
+        cells, count = TAP3.subn(rf"\g<1>w={side} l={side}", cells)
+        if count != 1:
+            raise SystemExit("size_dled: ct_dled has no single xc3 tap capacitor to resize")
     tap3 = vdd if (enabled and side) else 0
     return f"""front end, one cell
 {kit.header(process, rescap)}

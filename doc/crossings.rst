@@ -71,8 +71,8 @@ Running
 
 ``make crossings`` runs the benches with ``signoff sim`` into ``build/crossings``, keeps the command's
 output in ``build/crossings.log``, and writes ``doc/crossings_table.rst`` from both with
-``python3 -m ct.results --crossings``. The run took 8 minutes on one core
-(``CROSSING_JOBS=1``). The target writes the table when rows are missed, and then fails. A figure
+``python3 -m ct.results --crossings``. The run took 5 minutes on two cores (8 minutes with
+``CROSSING_JOBS=1``). The target writes the table when rows are missed, and then fails. A figure
 that a bench did not print shows "no figure" in the table.
 
 Results
@@ -83,17 +83,19 @@ Results
 Findings
 --------
 
-In the run named above (commit 07abd17, schematic with estimated wire loads), every row held at every
-crossing except delay_lowest. At fast_hot the delay of code 0 reads 0.276 ns against the 0.25 ns
-limit, while the sign-off corners read 0.16 ns at most. Its cause has not been traced, and the case
-is not yet mended in ct_dled.
+In the run named above (commit ab79dfc, schematic with estimated wire loads), every row held at every
+crossing except two.
 
-Two figures passed near their limits. At fast_high_rc the threshold code is 0 and still gives
-65.8 p.e. (limit 66), since the pedestal and the mirror pair's residual already place code 0 above
-60 p.e. At slow_cold the code-0 delay reads -0.028 ns, so the delayed copy's half-peak comes before
-the direct one's. It meets the lone maximum, although a negative delay means that the delayed
-copy leads.
+delay_lowest reads 0.327 ns at fast_hot and 0.254 ns at fast_high_rc against 0.25 ns, while the
+sign-off corners read 0.183 ns at most. The inverting mirror's lag grows with temperature faster
+than the direct gate's stand-in. The case is listed in signoff/pending and is not yet mended in
+ct_dled.
+
+timing_threshold reads 72.1 p.e. at fast_high_rc against 66 p.e. The lowest threshold code, 0,
+already sits that far above the baseline, because the pedestal and the mirror pair's residual
+together move ``vo`` 51.8 mV below ``vbl`` while one p.e. is 0.72 mV. No lower code exists, so the
+case is listed in signoff/pending. Every crossing still gave exactly one firing, 2.56 to 3.09 ns
+after the MIP started.
 
 The discriminator's hold reads 28.6 to 35.1 ns and its input capacitance 43.3 fF at most over the
 crossings.
-

@@ -39,16 +39,16 @@ xrd rd gdd vss sky130_fd_pr__res_high_po w=5.73 l=3
 xcd gdd vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * delayed gate: the same switch and resistor, then the code's capacitor
-* capacitors from the delay table of size_dled.py: 0.35, 0.55 and 0.75 ns at tt; switches sized to them
+* capacitors from the delay table of size_dled.py: 0.45, 0.69 and 0.78 ns at tt
 xsln iin bypb rl vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xslp iin byp rl vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
 xrl rl gdl vss sky130_fd_pr__res_high_po w=5.73 l=3
-xc1 gdl nc1 sky130_fd_pr__cap_mim_m3_1 w=15.6 l=15.6
+xc1 gdl nc1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xs1 nc1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xc2 gdl nc2 sky130_fd_pr__cap_mim_m3_1 w=22.8 l=22.8
-xs2 nc2 tap2 vss vss sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
-xc3 gdl nc3 sky130_fd_pr__cap_mim_m3_1 w=30.6 l=30.6
-xs3 nc3 tap3 vss vss sky130_fd_pr__nfet_01v8 w=48 l=0.15 nf=12 ad=13.92 as=13.92 pd=102.96 ps=102.96
+xc2 gdl nc2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+xs2 nc2 tap2 vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=10 ad=11.6 as=11.6 pd=85.8 ps=85.8
+xc3 gdl nc3 sky130_fd_pr__cap_mim_m3_1 w=37 l=37
+xs3 nc3 tap3 vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
 
 * disabled path: 500 kOhm and 4.4 pF, about 2.2 us, so the delayed copy carries only the mean
 xrbig iin gdl vss sky130_fd_pr__res_high_po w=0.35 l=478

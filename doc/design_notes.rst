@@ -102,8 +102,9 @@ ss_cold and 1.71 V the gate's NMOS has about 0.1 V of overdrive, so the switch r
 it the stand-in, grows where the mirror is fastest.
 
 Each gate's PMOS (lvt) is now four times wider (64 um), so the switch resistance is small beside the
-resistor and follows the PMOS mobility, and the stand-in is 0.29 pF (12 um square). The delay bench
-(``signoff sim signoff/channel.toml delay``, schematic) then read:
+resistor and follows the PMOS mobility, and the stand-in is 0.29 pF (12 um square). With the tap
+capacitors of the next note, the delay bench (``signoff sim signoff/channel.toml delay``, schematic)
+read:
 
 .. list-table::
    :header-rows: 1
@@ -114,37 +115,49 @@ resistor and follows the PMOS mobility, and the stand-in is 0.29 pF (12 um squar
      - d2 (ns)
      - d3 (ns)
    * - tt
-     - 0.178
-     - 0.348
-     - 0.499
-     - 0.662
+     - 0.187
+     - 0.444
+     - 0.690
+     - 0.779
    * - ss_hot
-     - 0.165
-     - 0.405
-     - 0.607
-     - 0.814
+     - 0.178
+     - 0.535
+     - 0.848
+     - 0.956
    * - ss_cold
-     - 0.064
-     - 0.312
-     - 0.496
-     - 0.669
+     - 0.077
+     - 0.431
+     - 0.695
+     - 0.780
    * - ff_cold
-     - 0.183
-     - 0.294
-     - 0.398
-     - 0.517
+     - 0.189
+     - 0.360
+     - 0.540
+     - 0.607
 
 The project row delay_lead holds code 0 at 20 ps or more at every corner. The same change took the
 two-MIP record at code 0 (function_code0) from four firings to two at ss_cold, because the negative
 first lobe of each dark cell at code 0 had been the cause there too, and the cancellation ratio at
-ss_cold from 0.39 to 0.26.
+ss_cold from 0.39 to 0.26 with the tap capacitors of that time.
 
 At the fast and hot crossings the mirror's lag still grows faster than the stand-in: code 0 read
-0.327 ns at ff, 85 C, 1.71 V with low resistors and capacitors, and 0.268 ns at ff, 85 C, 1.89 V with
+0.335 ns at ff, 85 C, 1.71 V with low resistors and capacitors, and 0.277 ns at ff, 85 C, 1.89 V with
 high ones, against the 0.25 ns of delay_lowest. Two ways to make the stand-in follow the transistors
 were tried and not kept. An NMOS gate capacitor in moderate inversion in place of the MIM moved code
 0 by less than 15 ps at any corner. A cascode bias taken from the mirror's gate by followers is
 described under the mirror's headroom below. That crossing stays listed in signoff/pending.
+
+Delay taps set by the noise row
+------------------------------
+
+The noise row divides the output noise by the peak of the code-2 transfer, and that peak grows
+with the code-2 delay, because the cancelled response keeps more of each pulse. With the
+first-cut front end at ss_hot (noise bench, schematic) the figure read 4.57 uA with code 2 at
+0.55 ns at tt, 4.07 uA at 0.66 ns and 3.76 uA at 0.74 ns. The code-3 delay sets the cancellation
+ratio, which grows with it: code 3 at 0.87 ns at tt gave 0.40 at ss_cold, against 0.26 at 0.75 ns.
+The taps now put code 2 at 0.69 ns and code 3 just above it at 0.78 ns at tt (MIMs of 20, 32 and
+37 um square), which gave 3.93 uA of noise at ss_hot and a cancellation ratio of 0.33 at ss_cold
+(0.34 at most over the ten mismatch samples). Code 1 sits between code 0 and code 2 at 0.44 ns.
 
 Mirror pair headroom at MIP currents
 ------------------------------------

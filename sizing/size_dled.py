@@ -18,8 +18,9 @@ sys.path.insert(0, str(ROOT))
 from ct import measure  # noqa: E402
 
 CORNERS = {"tt": ("tt", 27, 1.8, "nom"), "ss_hot": ("ss", 85, 1.71, "high"), "ff_cold": ("ff", -30, 1.89, "low")}
-SIDES = [0.0, 14.0, 18.0, 21.0, 24.0, 27.0, 30.0, 33.0]
-TARGETS = {1: 0.35, 2: 0.55, 3: 0.75}
+SIDES = [0.0, 14.0, 18.0, 21.0, 24.0, 27.0, 30.0, 33.0, 36.0, 39.0]
+# code 2 long, because the noise row divides by its peak; code 3 just above it, for the cancellation ratio
+TARGETS = {1: 0.45, 2: 0.69, 3: 0.78}
 TAP3 = re.compile(r"^(xc3 gdl nc3 sky130_fd_pr__cap_mim_m3_1 )w=\S+ l=\S+", re.M)
 SENSOR = """.subckt sensor cathode anode cell
 cd cathode cell 14.6f

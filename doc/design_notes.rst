@@ -144,8 +144,12 @@ At the fast and hot crossings the mirror's lag still grows faster than the stand
 0.335 ns at ff, 85 C, 1.71 V with low resistors and capacitors, and 0.277 ns at ff, 85 C, 1.89 V with
 high ones, against the 0.25 ns of delay_lowest. Two ways to make the stand-in follow the transistors
 were tried and not kept. An NMOS gate capacitor in moderate inversion in place of the MIM moved code
-0 by less than 15 ps at any corner. A cascode bias taken from the mirror's gate by followers is
-described under the mirror's headroom below. That crossing stays listed in signoff/pending.
+0 by less than 15 ps at any corner. PMOS mirror devices at L = 0.35 (width scaled to keep gm/ID)
+halve the lag and put code 0 between 0.10 and 0.22 ns at every corner and crossing, but the
+cascodes' drain-induced barrier lowering, with ``pd`` and ``sum`` at different voltages, moved the
+code-0 baseline to -196 mV at ff, 85 C, 1.89 V with high resistors and capacitors (-68 mV at L =
+0.5), which no threshold code can span. With only the mains at L = 0.35 the cascodes' own pole
+kept code 0 at 0.277 ns at ff, 85 C, 1.71 V. That crossing stays listed in signoff/pending.
 
 Delay taps set by the noise row
 ------------------------------

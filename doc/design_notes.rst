@@ -90,6 +90,132 @@ sets no breakpoints, with the step capped at the 20 ps bin. On the MIP record at
 ``vo`` by at most 0.26 mV (0.3 p.e.) and the firing by 0.2 ps against the pwl form, and the record
 with the logic's transistors takes 47 s on one thread.
 
+Delayed copy leading at code 0
+------------------------------
+
+The direct gate's stand-in for the inverting mirror's lag was a 0.35 pF MIM behind the same
+transmission gate and resistor as the delayed gate. At ss_cold the delay bench read -0.084 ns at
+code 0, so the delayed copy led the direct one and a cell's response began with its negative lobe.
+Runs with the stand-in removed showed why. The mirror's own lag moved only from 0.26 to 0.39 ns over
+the corners, while the stand-in's share moved from 0.10 ns (ff_cold) to 0.41 ns (ss_cold). At
+ss_cold and 1.71 V the gate's NMOS has about 0.1 V of overdrive, so the switch resistance, and with
+it the stand-in, grows where the mirror is fastest.
+
+Each gate's PMOS (lvt) is now four times wider (64 um), so the switch resistance is small beside the
+resistor and follows the PMOS mobility, and the stand-in is 0.29 pF (12 um square). With the tap
+capacitors of the next note, the delay bench (``signoff sim signoff/channel.toml delay``, schematic)
+read:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - d0 (ns)
+     - d1 (ns)
+     - d2 (ns)
+     - d3 (ns)
+   * - tt
+     - 0.187
+     - 0.444
+     - 0.690
+     - 0.779
+   * - ss_hot
+     - 0.178
+     - 0.535
+     - 0.848
+     - 0.956
+   * - ss_cold
+     - 0.077
+     - 0.431
+     - 0.695
+     - 0.780
+   * - ff_cold
+     - 0.189
+     - 0.360
+     - 0.540
+     - 0.607
+
+The project row delay_lead holds code 0 at 20 ps or more at every corner. The same change took the
+two-MIP record at code 0 (function_code0) from four firings to two at ss_cold, because the negative
+first lobe of each dark cell at code 0 had been the cause there too, and the cancellation ratio at
+ss_cold from 0.39 to 0.26 with the tap capacitors of that time.
+
+At the fast and hot crossings the mirror's lag still grows faster than the stand-in: code 0 read
+0.335 ns at ff, 85 C, 1.71 V with low resistors and capacitors, and 0.277 ns at ff, 85 C, 1.89 V with
+high ones, against the 0.25 ns of delay_lowest. Two ways to make the stand-in follow the transistors
+were tried and not kept. An NMOS gate capacitor in moderate inversion in place of the MIM moved code
+0 by less than 15 ps at any corner. PMOS mirror devices at L = 0.35 (width scaled to keep gm/ID)
+halve the lag and put code 0 between 0.10 and 0.22 ns at every corner and crossing, but the
+cascodes' drain-induced barrier lowering, with ``pd`` and ``sum`` at different voltages, moved the
+code-0 baseline to -196 mV at ff, 85 C, 1.89 V with high resistors and capacitors (-68 mV at L =
+0.5), which no threshold code can span. With only the mains at L = 0.35 the cascodes' own pole
+kept code 0 at 0.277 ns at ff, 85 C, 1.71 V. That crossing stays listed in signoff/pending.
+
+Delay taps set by the noise row
+------------------------------
+
+The noise row divides the output noise by the peak of the code-2 transfer, and that peak grows
+with the code-2 delay, because the cancelled response keeps more of each pulse. With the
+first-cut front end at ss_hot (noise bench, schematic) the figure read 4.57 uA with code 2 at
+0.55 ns at tt, 4.07 uA at 0.66 ns and 3.76 uA at 0.74 ns. The code-3 delay sets the cancellation
+ratio, which grows with it: code 3 at 0.87 ns at tt gave 0.40 at ss_cold, against 0.26 at 0.75 ns.
+The taps now put code 2 at 0.69 ns and code 3 just above it at 0.78 ns at tt (MIMs of 20, 32 and
+37 um square), which gave 3.93 uA of noise at ss_hot and a cancellation ratio of 0.33 at ss_cold
+(0.34 at most over the ten mismatch samples). Code 1 sits between code 0 and code 2 at 0.44 ns.
+
+Mirror pair headroom at MIP currents
+------------------------------------
+
+A DC sweep of extra input current on top of the dark current, with the delay path enabled at code
+2, moves ``vo`` against ``vbl`` by the mirror pair's residual. At ss_cold (schematic, with the
+code-0 fix above) it moved by 7 mV for 1 mA, 59 mV for 2 mA and 195 mV for 3 mA. The cause is the
+stack of the delayed copy. The PMOS diode's gate ``pd`` is also the drain of the delayed copy's NMOS
+cascode, so that cascode and its main share vdd less the PMOS diode's Vsg. At 1.71 V and -30 C
+``pd`` starts at 0.80 V and falls to 0.60 V at 2 mA more, while the NMOS mains' own drains sit at
+0.23 V. The delayed cascode then leaves saturation and the delayed copy falls behind the direct one,
+whose cascode drain is held at 0.71 V by the TIA.
+
+A cascode bias taken from the mirror's gate was tried for the PMOS side (an lvt NMOS follower off
+``pd``, then also an lvt PMOS follower back up), and was not kept. The single follower shifted by
+0.63 V and left the diode side's cascode in triode at tt. With the pair, the two thresholds moved
+apart by 0.2 V between tt and ss_cold, so ``vcp`` sat above ``pd`` there and the PMOS mains went into
+triode. A cascode bias cannot make room that the stack does not have. A PMOS diode of lower Vsg
+(twice the width) would, but it raises the noise of the mains on ``sum`` and the mirror's lag, which
+the noise row and the code-0 delay at the hot crossings cannot spare. The residual stays below the
+dark baseline's own spread for the first 1 mA, so a MIP's tail no longer decides a firing at any
+corner (function_code0 gives two firings at every corner), and the channel is specified for
+linear operation up to about 2 mA above the mean dark current.
+
+Hysteresis hold and input capacitance at the crossings
+------------------------------------------------------
+
+The first hold timer discharged 0.8 pF through 24 kOhm of res_high_po, with a keeper that lifted
+its end level. The disc bench read 26.2 to 39.1 ns over the corners but 19.7 to 79.6 ns at the
+crossings, because the kit's resistor and capacitor corners move the RC product by 1.8 to 1 and
+the keeper's current stretched the fast corners further. The timer is now precharged to vdd and
+discharged by 10 uA mirrored from ``vbn``, so the hold is C times the inverter's swing over a
+current set by ``ibias``. With a MIM capacitor the hold read 25.2 to 39.2 ns over the corners and
+crossings, since that capacitor moves by about 12 % either way with the cap corner. An nfet gate,
+which stays in inversion over the whole ramp, reads 28.6 to 35.1 ns (disc bench, every corner and
+crossing, ``signoff sim crossings/crossings.toml disc --corner NAME``).
+
+The input pair of 82 by 0.35 um read 55.1 fF at ff, 85 C and 1.71 V against the 50 fF limit.
+At 70 um it read 48.8 fF there, too close to the limit, so the pair is now 60 um wide and reads
+43.3 fF at that crossing and 35.8 fF at tt. The smaller pair raised the hysteresis from 35.9 to
+38.8 mV at tt, so the hysteresis source went from 33 to 30.5 um and gives 35.8 mV again. The trip
+point's mismatch sigma rose from 3.08 to 3.50 p.e. (offset bench, 10 samples at tt), within the
+5 p.e. of the row disc_offset, and disc_delay stays at 1.06 ns at tt and 1.28 ns at ss_hot.
+
+Threshold code under mismatch
+-----------------------------
+
+The row function_mismatch runs the timing bench on 10 fixed-seed mismatch samples at tt. Every
+sample gave one firing, 2.69 to 2.90 ns after the MIP started, but the threshold code that reaches
+60 p.e. spread from 0 to 51 (16 without mismatch). In one sample code 0 already gave 77.3 p.e., so
+the mirror pair's residual under mismatch can move the baseline further than the pedestal allows
+for, and timing_threshold would miss there. No row judges the threshold under mismatch yet
+(``signoff sim signoff/channel.toml timing --corner tt``).
+
 Supply coupling through the auxiliary amplifier
 -----------------------------------------------
 

@@ -47,7 +47,7 @@ xccl ncl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * floor on g
 * When a MIP drives the common gate into triode, the loop would pull g to vss and then take tens
-* of ns to come back. The clamp holds g near 0.4 V, where the common gate still carries 3.5 mA.
+* of ns to come back. The clamp holds g near 0.4 V at tt, a level the loop needs only above 3.5 mA.
 xmcl vdd ncl g vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * dominant pole of the regulation loop

@@ -92,11 +92,10 @@ xb0off vss b0 b0mid b0mid sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.
 cwb0src b0src vdd 1f
 cwb0mid b0mid vss 1f
 
-* pedestal, 24 uA from vbn
-* The mirror pair's residual into sum runs from 3 uA (ss_cold) to 26 uA (ff, 85 C). 24 uA puts
-* code 0 near 22 p.e. at the hot end and leaves 13 codes spare at ss_cold, as room for the
-* residual's spread between samples.
-xmped sum vbn vss vss sky130_fd_pr__nfet_01v8 w=7.07 l=2 ad=2.05 as=2.05 pd=14.72 ps=14.72
+* pedestal, 12 uA from vbn
+* The mirror pair's residual into sum moves by about 25 uA over the corners and crossings and by
+* about 50 uA over the mismatch samples at tt. 12 uA centres that spread in the DAC's 63 codes.
+xmped sum vbn vss vss sky130_fd_pr__nfet_01v8 w=3.83 l=2 ad=1.11 as=1.11 pd=8.24 ps=8.24
 
 * wiring
 cwsum sum vss 10f

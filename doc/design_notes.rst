@@ -226,8 +226,8 @@ alone to a quiet copy of vdd, and its share is the fall of the peak that this ca
 uses ``vbp`` was moved together with a quiet copy of ``vbp``, because ``vbp`` follows vdd and a split
 that leaves one of its users on the moving supply reads a large false coupling. Shares do not add,
 since the paths partly cancel. These analyses were decks run outside the repository on the schematic
-at tt on 20 December 2026. The bench figures come from ``signoff sim signoff/channel.toml supply``
-at the corner named.
+at tt on 20 December 2026, the last column after the DLED's code-0 fix. The bench figures come from
+``signoff sim signoff/channel.toml supply`` at the corner named.
 
 .. list-table::
    :header-rows: 1
@@ -237,22 +237,22 @@ at the corner named.
      - Share with the folded amplifier
    * - conveyor, through ``g`` and ``in``
      - 8.4 uA (mirror load of the auxiliary pair)
-     - 0.7 uA (fold sources and common-gate bias, with the DLED's mirror quiet)
+     - 0.9 uA (fold sources and common-gate bias, with the DLED's mirror quiet)
    * - inverting mirror of the DLED and its ``vcp`` bias
      - 1.4 uA alone, 5.8 uA once the conveyor is quiet
-     - 4.9 uA
+     - 3.1 uA
    * - TIA
      - 0 (quiet, it raised the peak by 0.15 uA)
      - 0.4 uA
    * - DAC with its ``vbp``
      - not run
-     - 0.35 uA
+     - 0.4 uA
    * - discriminator with its ``vbp``
      - not run
-     - 0.05 uA
+     - under 0.05 uA
    * - whole channel, rebuilt from AC
      - 14.5 uA
-     - 6.5 uA
+     - 5.5 uA (5.5 uA on the supply bench)
 
 In the first cut the auxiliary pair had a PMOS mirror load. Its diode side ``dm`` follows vdd, but
 its output ``g`` does not, so the output device's drain junction and gate-drain overlap (about
@@ -271,15 +271,16 @@ decoupled to vdd, and what they inject reaches ``g`` from both halves, one of th
 so that it cancels. The cancellation holds up to about 100 MHz. Above that the mirrored half lags,
 the fold nodes move 0.2 V for 1 V on vdd, and this reaches ``in`` through the pair's gate-drain
 capacitance. That and the drain junction of the common-gate bias source (1.3 uA peak at ``in``
-before the cancellation) make up the conveyor's remaining 0.7 uA.
+before the cancellation) make up the conveyor's remaining 0.9 uA.
 
 The largest path left is the DLED's inverting mirror. Its gate node ``pd`` and its output cascode's
 source follow vdd, since their Vsg is set by the current, so every capacitance from them to ground or
 to ``sum`` carries C dV/dt into ``sum``. These are the drain junction and gate-drain overlap of the
 delayed copy's NMOS cascode and the wire load on ``pd``, and on ``sum`` the output cascode's drain
 junction to its own well and its overlap to ``vcp``, which is decoupled to vdd. With that mirror on
-a quiet supply the channel reads 1.6 uA at tt. Holding ``vcp`` alone at a fixed level raised the
-figure to 12 uA, because the mains' drains then stop following vdd. The row stays open.
+a quiet supply the channel reads 2.35 uA at tt, so the conveyor, the TIA and the DAC must still lose
+about 0.4 uA between them. Holding ``vcp`` alone at a fixed level raised the figure to 12 uA, because
+the mains' drains then stop following vdd. The row stays open.
 
 Fold headroom at 1.71 V and 85 C
 --------------------------------
@@ -345,10 +346,14 @@ The residual is the delayed copy's source current less the direct copy's sink cu
 pedestal moved by 0.3 uA and the DAC sources nothing at code 0, so the mirror pair's residual is the
 current that moved. Rf rose with the resistors, and the TIA's own offset, which lifts ``sum`` 15 mV
 above ``vbl`` at tt, vanished because ``vbl`` sat at 0.85 V. Over the corners and crossings the
-residual runs from 2.7 to 27.5 uA. The pedestal is now 24 uA. With it the timing bench chose code 14
-(62.5 p.e.) at ff, 85 C, 1.71 V and code 7 (60.2 p.e.) at ff, 85 C, 1.89 V, which puts code 0 near
-22 p.e. there, and code 50 of 63 at ss_cold. These runs used a copy of the configuration with the
-two crossings added as corners, kept outside the repository.
+residual runs from 2.7 to 27.5 uA.
+
+A pedestal of 24 uA covered every corner and crossing, but one of the ten mismatch samples at tt
+then reached only 34.7 p.e. at code 63, because the residual under mismatch spreads over about
+50 codes (see the note on the threshold code under mismatch). The pedestal is now 12 uA, which
+centres both spreads in the DAC's range. The timing bench then chose code 26 (62.3 p.e.) at tt,
+codes 4 to 59 over the ten samples at tt (60.8 to 62.8 p.e.), code 7 (62.6 p.e.) at fast_high_rc
+and code 42 (61.3 p.e.) at slow_cold (``signoff sim crossings/crossings.toml timing``).
 
 Noise against the code-2 peak
 -----------------------------
@@ -357,9 +362,19 @@ The noise row divides by the peak of the code-2 transfer, and that peak grew mai
 peaking of the conveyor's loop, not with its bandwidth. Every change that raised it (a smaller
 compensation capacitor, a slower NMOS mirror) cost phase margin at ss_cold or ff_cold in the same
 proportion, and the one that kept the margin (a zero resistor) lost the peak again. The folded
-amplifier lowered the conveyor's share from 3.0 to 2.8 uA at ss_hot. The devices on ``sum`` give
-2.9 uA on their own, mostly the two NMOS copies of the DLED (1.4 uA each), so the front end alone
-cannot bring the row to 3 uA. Power at tt is 9.65 mW, so the TIA's tail was left at 1 mA.
+amplifier lowered the conveyor's share from 3.0 to 2.8 uA at ss_hot. With code 2 at 0.69 ns and
+the 12 uA pedestal the devices on ``sum`` give 2.4 uA, mostly the two NMOS copies of the DLED, the
+conveyor 2.9 uA, and the figure is 3.81 uA. The row then needs the conveyor's share under 1.8 uA,
+about 40 % less input noise voltage than the kept circuit has. Power at tt is 9.65 mW, so the TIA's tail was left at 1 mA.
+
+Two MIPs at code 0 after the fold
+---------------------------------
+
+At delay code 0 the p.e. is the short first lobe of a cell's response, and the folded conveyor
+makes it smaller at ss_cold (0.098 mV against 0.124 mV with the first cut, both with the 12 uA
+pedestal). The code for 60 p.e. then sits 7.2 mV above the baseline in place of 10.0 mV, and as the
+second MIP's tail falls back through ``vbl`` the dark cells fire the discriminator a third time (``signoff sim signoff/channel.toml twomip --corner ss_cold``). Every
+other corner gives two firings. The row function_code0 is open again at ss_cold.
 
 Attempts on the rows still open
 -------------------------------
@@ -387,8 +402,8 @@ Each attempt below was run at the corner named, on the schematic.
      - no change at 40 MHz, lower above it; the coupling is not a capacitive division at that node
    * - supply_coupling (tt)
      - 3: auxiliary amplifier folded, with ``g`` held against vss (see the note above)
-     - 14.2 to 6.5 uA at tt, 6.0 to 7.2 uA over the corners; the DLED's inverting mirror now
-       carries most of it
+     - 14.2 to 6.5 uA at tt, 6.0 to 7.2 uA over the corners; after the DLED's code-0 fix 5.5 uA at
+       tt and 4.9 to 6.3 uA over the corners, most of it through the DLED's inverting mirror
    * - noise (ss_hot)
      - 3a: the folded auxiliary amplifier with fold sources at L = 1 and gm/ID 5 and a mirror at L = 1
      - 4.2 to 3.8 uA (peak 609 Ohm), conveyor phase margin 46.6 deg at ss_cold; the later headroom
@@ -411,10 +426,15 @@ Each attempt below was run at the corner named, on the schematic.
      - 3.91 uA (conveyor share 2.25 uA), but one p.e. fell about 15 %, to 0.41 mV at ff_cold
    * - noise (ss_hot)
      - 3g: kept circuit, fold sources at L = 0.5 and gm/ID 6, mirror at L = 0.25, 1.8 pF
-     - 4.01 uA (peak 552 Ohm; conveyor 2.76 uA, ``sum`` 2.86 uA), phase margin 48.6 deg or more
-   * - timing_threshold (ff, 85 C, 1.71 V, high R and C)
+     - 4.01 uA (peak 552 Ohm; conveyor 2.76 uA, ``sum`` 2.86 uA), phase margin 48.6 deg or more;
+       3.81 uA (peak 624 Ohm; conveyor 2.91 uA, ``sum`` 2.41 uA) once code 2 moved to 0.69 ns and
+       the pedestal to 12 uA
+   * - timing_threshold (fast_high_rc)
      - 1: pedestal from 6.5 to 24 uA
-     - 94.5 to 62.5 p.e.
+     - 94.5 to 62.5 p.e., but one mismatch sample at tt found no code for 60 p.e.
+   * - timing_threshold (fast_high_rc)
+     - 2: pedestal 12 uA
+     - 62.6 p.e., and every mismatch sample at tt between 60.8 and 62.8 p.e.
    * - function_code0 (ss_cold)
      - 1: NMOS cascodes of the mirror pair at L = 0.5 in place of 0.25 (not kept)
      - the DC residual for 1 mA more input fell from 7.4 to 6.8 mV at ss_cold, too little to matter

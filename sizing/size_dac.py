@@ -20,7 +20,7 @@ PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
 RESISTOR = "sky130_fd_pr__res_high_po"
 
 LSB = 1e-6
-PEDESTAL = 24e-6
+PEDESTAL = 12e-6
 BIAS_CURRENT = 20e-6
 BIAS_LENGTH = 1.0
 # at L = 2 the sinks stay within 11 % of target over the corners, a narrow L = 1 device within 18 %

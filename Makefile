@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trains logic sizing test demo pending clean
+.PHONY: all trains logic sizing layout test demo pending clean
 
-all: trains logic sizing
+all: trains logic sizing layout
 
 trains: build/trains/trains.json
 
@@ -19,6 +19,11 @@ sizing: build/sizing/nfet_tt.json
 
 build/sizing/nfet_tt.json: sizing/gmid.py sizing/kit.py
 	$(PYTHON) sizing/gmid.py build/sizing
+
+layout: build/layout/ct_dled.gds
+
+build/layout/ct_dled.gds: layout/core.py cells/ct_dled.spice
+	$(PYTHON) layout/core.py $@
 
 pending:
 	@echo "signoff/pending (open items):"

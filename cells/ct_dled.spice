@@ -55,17 +55,4 @@ xrbig iin gdl vss sky130_fd_pr__res_high_po w=0.35 l=478
 xcbig gdl nbig sky130_fd_pr__cap_mim_m3_1 w=46 l=46
 xsbig nbig byp vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* wiring
-cw0 iin vss 40f
-cw1 gdl vss 20f
-cw2 pd vss 30f
-cw3 sum vss 30f
-cw4 iin_s vss 5f
-cw5 sum_s vss 5f
-cw6 pd_s vss 5f
-cw8 ps_out vss 10f
-cw12 pd_m vss 10f
-cw9 gdd vss 10f
-cw10 rd vss 5f
-cw11 rl vss 5f
 .ends ct_dled

@@ -1,14 +1,9 @@
-"""Draws the DLED core ct_dled in SKY130 with gdstk.
+"""Draws ct_dled in SKY130 with gdstk, taking sizes and nets from its schematic.
 
-Usage: python3 layout/core.py [OUTPUT.gds] [--schematic cells/ct_dled.spice]
-
-Device sizes and nets are read from the schematic, so only the placement lives here.
-All lengths are integer nanometres.
+Run from the project's root as ``python3 layout/core.py [OUTPUT.gds]``. Lengths are in nm.
 """
 
 import argparse
-import re
-import sys
 from pathlib import Path
 
 import gdstk
@@ -24,9 +19,7 @@ LAYERS = {
 }
 
 NFET = "sky130_fd_pr__nfet_01v8"
-PFET = "sky130_fd_pr__pfet_01v8"
 PFET_LVT = "sky130_fd_pr__pfet_01v8_lvt"
-RES = "sky130_fd_pr__res_high_po"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
 RAIL_PITCH = 800
@@ -177,8 +170,9 @@ class Router:
             if net in ports:
                 ym = (y0 + y1) // 2 // 5 * 5
                 d.rect("met3_pin", xt - TRUNK_WIDTH // 2, ym - 250, xt + TRUNK_WIDTH // 2, ym + 250)
-                d.cell.add(gdstk.Label(net, (xt / 1000, ym / 1000), layer=70, texttype=5))
-                d.cell.add(gdstk.Label(net, (xt / 1000, ym / 1000), layer=70, texttype=16))
+                for layer in ("met3_label", "met3_pin"):
+                    number, datatype = LAYERS[layer]
+                    d.cell.add(gdstk.Label(net, (xt / 1000, ym / 1000), layer=number, texttype=datatype))
 
 
 def mos_geometry(device, units):
@@ -191,7 +185,7 @@ def mos_geometry(device, units):
     return fingers // units, nm(params["w"]) // nf, nm(params["l"])
 
 
-def draw_island(d, x0, fingers, width, length, sd):
+def draw_island(d, x0, fingers, width, length, terminals):
     """One diffusion island of fingers sharing one gate net; returns its right edge and pins."""
     pitch = 280 + length
     right = x0 + 60 + (fingers + 1) * 170 + fingers * (110 + length) + 60
@@ -210,7 +204,7 @@ def draw_island(d, x0, fingers, width, length, sd):
         my0 = li0 + ((li1 - li0) - (nmcon * 360 - 190)) // 2 // 5 * 5
         for j in range(nmcon):
             d.rect("mcon", cx - 85, my0 + j * 360, cx + 85, my0 + j * 360 + 170)
-        columns.append((cx, my0 - 60, sd[i % 2]))
+        columns.append((cx, my0 - 60, terminals[i % 2]))
 
     gates = []
     for i in range(fingers):
@@ -239,6 +233,16 @@ def draw_island(d, x0, fingers, width, length, sd):
     return right, columns, gate_x, (px0 - 100, px0 + npoly * 340 - 170 + 100)
 
 
+class Shift:
+    """Drawing proxy that moves everything up by dy."""
+
+    def __init__(self, drawing, dy):
+        self.drawing, self.dy = drawing, dy
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.drawing.rect(layer, x0, y0 + self.dy, x1, y1 + self.dy)
+
+
 def draw_row(d, router, devices, row, base):
     """Draws one row of islands above base; returns the row's top and right edge."""
     kind = row["kind"]
@@ -249,11 +253,11 @@ def draw_row(d, router, devices, row, base):
             if name:
                 counts[name] = counts.get(name, 0) + 1
         reference = next(n for n in members if n)
-        groups.append((members, counts, reference, devices[reference]["nets"][3]))
+        groups.append((members, reference, devices[reference]["nets"][3]))
 
-    # nets on the rails: sources and drains above, gates below
+    # rails: sources and drains above, gates below
     top, bottom = [], []
-    for members, counts, reference, body in groups:
+    for members, reference, body in groups:
         for name in members:
             if name is None:
                 nets_up, nets_down = [body], [body]
@@ -265,7 +269,7 @@ def draw_row(d, router, devices, row, base):
         if body not in top:
             top.append(body)
 
-    wmax = max(mos_geometry(devices[n], c)[1] for members, counts, _, _ in groups for n, c in counts.items())
+    wmax = max(mos_geometry(devices[name], count)[1] for name, count in counts.items())
     y0 = base + RAIL_WIDTH // 2 + 1300 + (len(bottom) - 1) * RAIL_PITCH
     ytap = y0 + wmax + 510
     ytop = {net: ytap + 1000 + k * RAIL_PITCH for k, net in enumerate(top)}
@@ -275,26 +279,25 @@ def draw_row(d, router, devices, row, base):
 
     x = 0
     left_top, left_bottom = {}, {}
-    for gi, (members, counts, reference, body) in enumerate(groups):
-        if gi:
+    for index, (members, reference, body) in enumerate(groups):
+        if index:
             x += WELL_GAP if kind == "p" else 1500
         gx0 = x
-        runs, npc, implant_top = [], [], 0
+        runs, npc = [], []
         for k, name in enumerate(members):
             if k:
                 x += ISLAND_GAP
+            device = devices[name or reference]
+            fingers, width, length = mos_geometry(device, counts[name or reference])
+            lvt = device["model"] == PFET_LVT
             if name is None:
-                fingers, width, length = mos_geometry(devices[reference], counts[reference])
-                gate, sd, lvt = body, [body, body], devices[reference]["model"] == PFET_LVT
+                gate, terminals = body, [body, body]
             else:
-                dev = devices[name]
-                fingers, width, length = mos_geometry(dev, counts[name])
-                drain, gate, source, _ = dev["nets"]
-                sd, lvt = [source, drain], dev["model"] == PFET_LVT
+                drain, gate, source, _ = device["nets"]
+                terminals = [source, drain]
                 router.placed.add(name)
-            right, columns, gate_x, npc_x = draw_island(shifted, x, fingers, width, length, sd)
+            right, columns, gate_x, npc_x = draw_island(shifted, x, fingers, width, length, terminals)
             npc.append(npc_x)
-            implant_top = max(implant_top, width)
             if lvt and runs and runs[-1][1] == x - ISLAND_GAP:
                 runs[-1] = (runs[-1][0], right)
             elif lvt:
@@ -316,8 +319,8 @@ def draw_row(d, router, devices, row, base):
             d.rect("lvtn", rx0 - 180, y0 - 400, rx1 + 180, y0 + wmax + 180)
         d.rect("npc", min(a for a, b in npc), y0 - 795, max(b for a, b in npc), y0 - 425)
 
-        # substrate or well tap right above the diffusion, in li, so that the drain and source
-        # strips cross it in met1; it reaches the body rail at both ends
+        # The tap runs in li right above the diffusion, so that no finger end is more than 15 um
+        # from it (LU.2, LU.3) and the met1 strips can cross it. It meets met1 only at its ends.
         tx0, tx1 = gx0 - 700, gx1 + 700
         d.rect("tap", tx0, ytap - 205, tx1, ytap + 205)
         d.rect(outer, tx0 - 125, ytap - 330, tx1 + 125, ytap + 330)
@@ -339,16 +342,6 @@ def draw_row(d, router, devices, row, base):
     for net in bottom:
         router.rail(net, left_bottom[net] - 200, ybottom[net])
     return ytop[top[-1]] + RAIL_WIDTH // 2, x + 1000
-
-
-class Shift:
-    """Drawing proxy that moves everything up by dy."""
-
-    def __init__(self, drawing, dy):
-        self.drawing, self.dy = drawing, dy
-
-    def rect(self, layer, x0, y0, x1, y1):
-        self.drawing.rect(layer, x0, y0 + self.dy, x1, y1 + self.dy)
 
 
 def draw_resistor_head(d, x0, width, y0, up):
@@ -444,7 +437,7 @@ def draw_capacitor(d, router, device, x0, y0):
     d.rect("met4", x0 + 195, y0 + 195, x0 + width - 195, y0 + length - 195)
     d.cuts("via3", x0 + 300, y0 + 300, x0 + width - 300, y0 + length - 300, 200, 800)
 
-    # bottom plate: via3 on the tab, low; top plate: a stub from the plate, high
+    # plates out on met4, the bottom one through its tab
     d.cuts("via3", x0 - 2200, y0 + 200, x0 - 1000, y0 + 1200, 200, 300)
     d.rect("met4", x0 - 2300, y0 + 100, x0 - 900, y0 + 1300)
     d.rect("met4", x0 - 2300, y0 + length - 1300, x0 + 500, y0 + length - 300)
@@ -473,7 +466,7 @@ def build(schematic):
     y, res_right = draw_resistors(d, router, devices, y)
     right = max(right, res_right)
 
-    # capacitors right of the trunks, top down
+    # capacitors right of the trunks, bottom up
     caps = [n for n, dev in devices.items() if dev["model"] == MIM]
     for n in caps:
         router.need(devices[n]["nets"][0])
@@ -486,8 +479,7 @@ def build(schematic):
         router.placed.add(n)
     router.draw(trunk_x, ports)
 
-    drawn = {n for n, dev in devices.items()}
-    missing = drawn - router.placed
+    missing = set(devices) - router.placed
     if missing:
         raise SystemExit(f"not placed: {sorted(missing)}")
     return d

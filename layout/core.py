@@ -433,7 +433,8 @@ def draw_capacitor(d, router, device, x0, y0):
     width, length = nm(device["params"]["w"]), nm(device["params"]["l"])
     top, bottom = device["nets"][0], device["nets"][1]
     d.rect("capm", x0, y0, x0 + width, y0 + length)
-    d.rect("met3", x0 - 2600, y0 - 200, x0 + width + 200, y0 + length + 200)
+    d.rect("met3", x0 - 200, y0 - 200, x0 + width + 200, y0 + length + 200)
+    d.rect("met3", x0 - 2600, y0 - 200, x0, y0 + 1600)
     d.rect("met4", x0 + 195, y0 + 195, x0 + width - 195, y0 + length - 195)
     d.cuts("via3", x0 + 300, y0 + 300, x0 + width - 300, y0 + length - 300, 200, 800)
 

@@ -144,8 +144,12 @@ At the fast and hot crossings the mirror's lag still grows faster than the stand
 0.335 ns at ff, 85 C, 1.71 V with low resistors and capacitors, and 0.277 ns at ff, 85 C, 1.89 V with
 high ones, against the 0.25 ns of delay_lowest. Two ways to make the stand-in follow the transistors
 were tried and not kept. An NMOS gate capacitor in moderate inversion in place of the MIM moved code
-0 by less than 15 ps at any corner. A cascode bias taken from the mirror's gate by followers is
-described under the mirror's headroom below. That crossing stays listed in signoff/pending.
+0 by less than 15 ps at any corner. PMOS mirror devices at L = 0.35 (width scaled to keep gm/ID)
+halve the lag and put code 0 between 0.10 and 0.22 ns at every corner and crossing, but the
+cascodes' drain-induced barrier lowering, with ``pd`` and ``sum`` at different voltages, moved the
+code-0 baseline to -196 mV at ff, 85 C, 1.89 V with high resistors and capacitors (-68 mV at L =
+0.5), which no threshold code can span. With only the mains at L = 0.35 the cascodes' own pole
+kept code 0 at 0.277 ns at ff, 85 C, 1.71 V. That crossing stays listed in signoff/pending.
 
 Delay taps set by the noise row
 ------------------------------
@@ -181,6 +185,36 @@ the noise row and the code-0 delay at the hot crossings cannot spare. The residu
 dark baseline's own spread for the first 1 mA, so a MIP's tail no longer decides a firing at any
 corner (function_code0 gives two firings at every corner), and the channel is specified for
 linear operation up to about 2 mA above the mean dark current.
+
+Hysteresis hold and input capacitance at the crossings
+------------------------------------------------------
+
+The first hold timer discharged 0.8 pF through 24 kOhm of res_high_po, with a keeper that lifted
+its end level. The disc bench read 26.2 to 39.1 ns over the corners but 19.7 to 79.6 ns at the
+crossings, because the kit's resistor and capacitor corners move the RC product by 1.8 to 1 and
+the keeper's current stretched the fast corners further. The timer is now precharged to vdd and
+discharged by 10 uA mirrored from ``vbn``, so the hold is C times the inverter's swing over a
+current set by ``ibias``. With a MIM capacitor the hold read 25.2 to 39.2 ns over the corners and
+crossings, since that capacitor moves by about 12 % either way with the cap corner. An nfet gate,
+which stays in inversion over the whole ramp, reads 28.6 to 35.1 ns (disc bench, every corner and
+crossing, ``signoff sim crossings/crossings.toml disc --corner NAME``).
+
+The input pair of 82 by 0.35 um read 55.1 fF at ff, 85 C and 1.71 V against the 50 fF limit.
+At 70 um it read 48.8 fF there, too close to the limit, so the pair is now 60 um wide and reads
+43.3 fF at that crossing and 35.8 fF at tt. The smaller pair raised the hysteresis from 35.9 to
+38.8 mV at tt, so the hysteresis source went from 33 to 30.5 um and gives 35.8 mV again. The trip
+point's mismatch sigma rose from 3.08 to 3.50 p.e. (offset bench, 10 samples at tt), within the
+5 p.e. of the row disc_offset, and disc_delay stays at 1.06 ns at tt and 1.28 ns at ss_hot.
+
+Threshold code under mismatch
+-----------------------------
+
+The row function_mismatch runs the timing bench on 10 fixed-seed mismatch samples at tt. Every
+sample gave one firing, 2.69 to 2.90 ns after the MIP started, but the threshold code that reaches
+60 p.e. spread from 0 to 51 (16 without mismatch). In one sample code 0 already gave 77.3 p.e., so
+the mirror pair's residual under mismatch can move the baseline further than the pedestal allows
+for, and timing_threshold would miss there. No row judges the threshold under mismatch yet
+(``signoff sim signoff/channel.toml timing --corner tt``).
 
 Attempts on the rows still open
 -------------------------------

@@ -216,6 +216,150 @@ the mirror pair's residual under mismatch can move the baseline further than the
 for, and timing_threshold would miss there. No row judges the threshold under mismatch yet
 (``signoff sim signoff/channel.toml timing --corner tt``).
 
+Layout of the DLED core
+-----------------------
+
+ct_dled is drawn by ``layout/core.py`` with gdstk, and ``make layout`` writes
+``build/layout/ct_dled.gds``. The script reads every device's size and nets from
+``cells/ct_dled.spice`` and holds only the placement, so a resized device reaches the layout at the
+next build, and a device that the placement does not name stops the script. The estimated wire
+capacitors were removed from the schematic when the core was drawn.
+
+.. image:: core_layout.png
+   :width: 60 %
+
+The transistors stand in six rows of diffusion islands, from the bottom: the mirror pair's main
+devices, their cascodes, the inverting mirror's main devices, its cascodes, the NMOS bias devices
+and switches, and the PMOS bias devices and switches. An island holds all fingers of one device
+that share a gate. The mirror devices are split into islands of two 10 um fingers, source, gate,
+drain, gate, source, and the islands follow the orders below (a dash is a dummy with every terminal
+on the row's body net, which LVS drops).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices (letter)
+     - Order
+   * - 1
+     - xmd (D), xmo (O), xml (L)
+     - ``-DOLDDLOD-``
+   * - 2
+     - xmcd (D), xmco (O), xmcl (L)
+     - ``-DODLDODLDODLLDODLDODLDOD-``
+   * - 3
+     - xmp (P), xmq (Q)
+     - ``-PQPQPQQPQPQP-``
+   * - 4
+     - xmcp (P), xmcq (Q)
+     - four wells, ``-PPPPPP``, ``QQQQQQ``, ``QQQQQQ``, ``PPPPPP-``
+
+The diode and the direct and delayed copies share one centroid in rows 1 and 2, and the inverting
+mirror's mains share one in row 3. Each PMOS cascode sits in a well on its own source, so row 4 is
+common-centroid by wells.
+
+Every row has its substrate or well tap in li right above the diffusion, within 15 um of every
+diffusion. Sources and drains rise in met1 across the tap to met2 rails above it, and gates drop to
+met2 rails below. Each net has one vertical met3 trunk right of the rows, and every rail ends on its
+trunk through a via2. The resistors stand above the rows. The 478 um resistor of the disabled path
+is 16 segments of 29.875 um joined in met1, which LVS merges into one. The MIM capacitors form one
+column right of the trunks. Both plates leave on met4 stubs (the bottom plate through via3 on a met3
+tab) that end on their trunks through via3. The ports are labelled in met3 on their trunks.
+
+Sign-off of the drawn core
+--------------------------
+
+``signoff run signoff/core.toml --only drc,lvs,pex`` gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC (KLayout deck and Magic)
+     - no violation
+   * - LVS
+     - 34 devices and 11 ports match
+   * - area
+     - {area} um2
+   * - wiring capacitance, coupling included
+     - {wiring} fF
+
+Extracted capacitance of the nodes that set the delays, summed over every neighbour:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - To vss (fF)
+     - Largest neighbours (fF)
+{nets}
+
+The rows on the extracted core, from ``signoff sim signoff/channel.toml delay`` and ``cancel`` at
+every corner (cancellation_mismatch is the largest of 10 samples at tt) and ``signoff sim
+signoff/core.toml delay``, at {commit}:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - d0 (ns)
+     - d1 (ns)
+     - d2 (ns)
+     - d3 (ns)
+     - step_min (ns)
+     - cancellation
+{rows}
+
+Code 0 on the extracted core
+----------------------------
+
+The drawn core reads {d0tt} ns at code 0 at tt, against 0.178 ns on the schematic with the
+estimated wire loads and 0.165 ns on the schematic with none. Runs of the same bench with the
+extracted capacitors of one group of nets removed found the cause (tt, extracted netlist edited by
+hand):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitors removed
+     - d0 (ns)
+   * - none
+     - 0.226
+   * - gdl, rl, nc1 to nc3, nbig
+     - 0.153
+   * - pd, pd_m, pd_s, ps_out
+     - 0.186
+   * - gdd, rd
+     - 0.243
+   * - iin, iin_s
+     - 0.226
+
+At code 0 every tap switch is open, so ``gdl`` carries each tap capacitor in series with the bottom
+plate's capacitance to the substrate (nbig 41 fF, nc3 28 fF, nc2 19 fF, nc1 12 fF), about 100 fF
+that the 20 fF estimate did not hold. The bottom plate's capacitance to the substrate comes with the
+MIM on met3, and the other orientation would put it on ``gdl`` directly. The mirror's gate ``pd``
+gains about 100 fF over its estimate, mostly between the source and drain strips of the cascode
+fingers. The direct gate's own wiring slows the direct copy and takes 17 ps off code 0. Every row
+still holds. The stand-in on the direct gate was sized on the estimates and has not been resized on
+the extracted core.
+
+Note that Magic counts met4 over the MIM's capm as met4-to-met3 wiring in addition to the MIM
+device (182 fF between ``gdl`` and ``nbig``, 82 fF between ``gdl`` and ``nc3``), about 4 % of each
+capacitor. The top plate shields met3 from met4, so the real capacitance is the MIM's alone. This
+adds about 4 % to the tap capacitors in every extracted run and moves code 0 by nothing.
+
+Layout failures
+---------------
+
+The first drawing failed DRC in three places. The four PMOS cascode wells stood 1.2 um apart, under
+the 1.27 um well spacing, and were moved to 1.5 um. Each gate bar's poly enclosed its contacts by
+0.075 um on one side, under the 0.08 um that a contact on a narrow bar needs in one direction, so
+the bar is now 0.34 um tall. The taps ran above the rails, up to 16.8 um from the far end of a 10 um
+finger, and Magic's latch-up rules (LU.2, LU.3) allow 15 um. The taps now run right above the
+diffusion in li, and the metal strips cross them.
+
 Attempts on the rows still open
 -------------------------------
 

@@ -281,11 +281,13 @@ Sign-off of the drawn core
    * - LVS
      - 34 devices and 11 ports match
    * - area
-     - {area} um2
+     - 30981 um2
    * - wiring capacitance, coupling included
-     - {wiring} fF
+     - 1944 fF
 
-Extracted capacitance of the nodes that set the delays, summed over every neighbour:
+The extracted capacitance of the nodes that set the delays is summed below over every neighbour.
+The capacitance between ``gdl`` and the tap capacitors' bottom plates is mostly Magic's count of
+met4 over the MIMs, described under the next heading.
 
 .. list-table::
    :header-rows: 1
@@ -294,11 +296,38 @@ Extracted capacitance of the nodes that set the delays, summed over every neighb
      - Total (fF)
      - To vss (fF)
      - Largest neighbours (fF)
-{nets}
+   * - gdl
+     - 511
+     - 40
+     - nbig 180, nc3 117, nc2 88
+   * - gdd
+     - 77
+     - 35
+     - gdl 28, iin 6, pd_s 2
+   * - pd
+     - 135
+     - 11
+     - pd_m 40, pd_s 29, vdd 21
+   * - sum
+     - 94
+     - 5
+     - ps_out 35, sum_s 27, vcp 9
+   * - iin
+     - 193
+     - 30
+     - iin_s 48, rl 36, rd 35
+   * - nc3
+     - 181
+     - 39
+     - gdl 117, nbig 10, nc2 8
+   * - nbig
+     - 236
+     - 40
+     - gdl 180, nc3 10, vcp_d 2
 
-The rows on the extracted core, from ``signoff sim signoff/channel.toml delay`` and ``cancel`` at
-every corner (cancellation_mismatch is the largest of 10 samples at tt) and ``signoff sim
-signoff/core.toml delay``, at {commit}:
+The rows on the extracted core come from ``signoff sim signoff/channel.toml delay`` and ``signoff
+sim signoff/channel.toml cancel`` at commit fbcee57. The last line is the spread of
+cancellation_mismatch over its 10 samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -310,50 +339,89 @@ signoff/core.toml delay``, at {commit}:
      - d3 (ns)
      - step_min (ns)
      - cancellation
-{rows}
+   * - tt
+     - 0.242
+     - 0.500
+     - 0.745
+     - 0.835
+     - 0.090
+     - 0.264
+   * - ss_hot
+     - 0.242
+     - 0.601
+     - 0.917
+     - 1.029
+     - 0.112
+     - 0.295
+   * - ss_cold
+     - 0.141
+     - 0.486
+     - 0.751
+     - 0.841
+     - 0.090
+     - 0.343
+   * - ff_cold
+     - 0.234
+     - 0.408
+     - 0.585
+     - 0.653
+     - 0.067
+     - 0.238
+   * - tt, 10 samples
+     -
+     -
+     -
+     -
+     -
+     - 0.254 to 0.266
+
+The core's own row core_delay (``signoff run signoff/core.toml --only spec``, same commit) reads
+the d3 column above, 0.653 ns at the least (ff_cold).
 
 Code 0 on the extracted core
 ----------------------------
 
-The drawn core reads {d0tt} ns at code 0 at tt, against 0.178 ns on the schematic with the
-estimated wire loads and 0.165 ns on the schematic with none. Runs of the same bench with the
-extracted capacitors of one group of nets removed found the cause (tt, extracted netlist edited by
-hand):
+The drawn core reads 0.242 ns at code 0 at tt, against 0.187 ns on the schematic with the
+estimated wire loads (under Delayed copy leading at code 0) and 0.174 ns on the schematic with none. The same bench was run on the
+extracted netlist with the capacitors of one group of nets taken out by hand (tt):
 
 .. list-table::
    :header-rows: 1
 
-   * - Capacitors removed
+   * - Capacitors taken out
      - d0 (ns)
    * - none
-     - 0.226
-   * - gdl, rl, nc1 to nc3, nbig
-     - 0.153
-   * - pd, pd_m, pd_s, ps_out
-     - 0.186
-   * - gdd, rd
-     - 0.243
-   * - iin, iin_s
-     - 0.226
+     - 0.242
+   * - nc1 to nc3 and nbig to vss
+     - 0.197
+   * - gdl to vss
+     - 0.227
+   * - every one on pd, pd_m, pd_s and ps_out
+     - 0.203
+   * - every one on gdd and rd
+     - 0.259
 
-At code 0 every tap switch is open, so ``gdl`` carries each tap capacitor in series with the bottom
-plate's capacitance to the substrate (nbig 41 fF, nc3 28 fF, nc2 19 fF, nc1 12 fF), about 100 fF
-that the 20 fF estimate did not hold. The bottom plate's capacitance to the substrate comes with the
-MIM on met3, and the other orientation would put it on ``gdl`` directly. The mirror's gate ``pd``
-gains about 100 fF over its estimate, mostly between the source and drain strips of the cascode
-fingers. The direct gate's own wiring slows the direct copy and takes 17 ps off code 0. Every row
-still holds. The stand-in on the direct gate was sized on the estimates and has not been resized on
-the extracted core.
+At code 0 every tap switch is open, so ``gdl`` carries each tap capacitor in series with its bottom
+plate's capacitance to the substrate, 15 fF (nc1), 28 fF (nc2), 39 fF (nc3) and 40 fF (nbig). The
+20 fF estimate on ``gdl`` held none of it. That capacitance comes with a MIM on met3, and the other
+orientation would put it on ``gdl`` directly. The mirror's gate ``pd`` carries about 100 fF more than
+its estimate, mostly between the source and drain strips of the cascode fingers. The direct gate's
+own wiring slows the direct copy and so shortens code 0. Every row still holds, with 8 ps to spare
+on delay_lowest at tt and ss_hot. The stand-in on the direct gate was sized on the estimates and
+has not been resized on the extracted core.
 
 Note that Magic counts met4 over the MIM's capm as met4-to-met3 wiring in addition to the MIM
-device (182 fF between ``gdl`` and ``nbig``, 82 fF between ``gdl`` and ``nc3``), about 4 % of each
+device (182 fF between ``gdl`` and ``nbig``, 119 fF between ``gdl`` and ``nc3``), about 4 % of each
 capacitor. The top plate shields met3 from met4, so the real capacitance is the MIM's alone. This
-adds about 4 % to the tap capacitors in every extracted run and moves code 0 by nothing.
+adds about 4 % to the tap capacitors in every extracted run, and taking it out moved code 0 by less
+than 1 ps.
 
 Layout failures
 ---------------
 
-The first drawing failed DRC in three places. The four PMOS cascode wells stood 1.2 um apart, under
+The first LVS run found xmcp and xmcq at twice their width, because the script shared each
+device's fingers out over the islands of one well instead of all four. The first drawing also
+failed DRC in three places. The four PMOS cascode wells stood 1.2 um apart, under
 the 1.27 um well spacing, and were moved to 1.5 um. Each gate bar's poly enclosed its contacts by
 0.075 um on one side, under the 0.08 um that a contact on a narrow bar needs in one direction, so
 the bar is now 0.34 um tall. The taps ran above the rails, up to 16.8 um from the far end of a 10 um

@@ -8,13 +8,14 @@ sys.path.insert(0, str(ROOT / "layout"))
 import core  # noqa: E402
 
 
-def test_schematic_reader_takes_nets_and_sizes():
-    (name, ports), devices = core.read_schematic(ROOT / "cells/ct_dled.spice")
+def test_schematic_reader_takes_nets_and_sizes(cases):
+    (name, ports), devices = core.read_schematic(cases / "dled_extra_device.spice")
     assert name == "ct_dled"
-    assert ports[:2] == ["iin", "sum"] and ports[-2:] == ["vdd", "vss"]
-    assert devices["xml"]["nets"] == ["pd_s", "gdl", "vss", "vss"]
-    assert devices["xml"]["model"] == core.NFET
-    assert devices["xs3"]["params"]["nf"] == "12"
+    assert ports == ["iin", "vss"]
+    assert devices["xmd"]["nets"] == ["iin", "iin", "vss", "vss"]
+    assert devices["xmd"]["model"] == core.NFET
+    assert devices["xmd"]["params"]["m"] == "8"
+    assert "m" not in devices["xmz"]["params"]
 
 
 def test_fingers_split_into_islands():

@@ -228,6 +228,8 @@ capacitors were removed from the schematic when the core was drawn.
 .. image:: core_layout.png
    :width: 60 %
 
+The picture is drawn from the GDS by ``klayout -zz -r layout/picture.py``.
+
 The transistors stand in six rows of diffusion islands, from the bottom: the mirror pair's main
 devices, their cascodes, the inverting mirror's main devices, its cascodes, the NMOS bias devices
 and switches, and the PMOS bias devices and switches. An island holds all fingers of one device

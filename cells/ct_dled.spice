@@ -36,7 +36,7 @@ xsdn iin vdd rd vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=
 xsdp iin vss rd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
 xrd rd gdd vss sky130_fd_pr__res_high_po w=5.73 l=3
 * stands for the inverting mirror's lag, so that the delayed copy trails at code 0 at every corner
-xcd gdd vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xcd gdd vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 
 * delayed gate: the same switch and resistor, then the code's capacitor
 * capacitors from the delay table of size_dled.py: 0.45, 0.69 and 0.78 ns at tt

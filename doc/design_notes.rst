@@ -102,7 +102,7 @@ ss_cold and 1.71 V the gate's NMOS has about 0.1 V of overdrive, so the switch r
 it the stand-in, grows where the mirror is fastest.
 
 Each gate's PMOS (lvt) is now four times wider (64 um), so the switch resistance is small beside the
-resistor and follows the PMOS mobility, and the stand-in is 0.29 pF (12 um square). With the tap
+resistor and follows the PMOS mobility, and the stand-in was 0.29 pF (12 um square). With the tap
 capacitors of the next note, the delay bench (``signoff sim signoff/channel.toml delay``, schematic)
 read:
 
@@ -409,8 +409,9 @@ plate's capacitance to the substrate, 15 fF (nc1), 28 fF (nc2), 39 fF (nc3) and 
 orientation would put it on ``gdl`` directly. The mirror's gate ``pd`` carries about 100 fF more than
 its estimate, mostly between the source and drain strips of the cascode fingers. The direct gate's
 own wiring slows the direct copy and so shortens code 0. Every row still holds, with 8 ps to spare
-on delay_lowest at tt and ss_hot. The stand-in on the direct gate was sized on the estimates and
-has not been resized on the extracted core.
+on delay_lowest at tt and ss_hot. The stand-in on the direct gate was then re-centred on the
+extracted core (12 to 14.5 um square, 0.42 pF), which put code 0 at 0.189 ns (tt), 0.167 ns
+(ss_hot), 0.066 ns (ss_cold) and 0.200 ns (ff_cold) in the delay bench on the extracted core.
 
 Note that Magic counts met4 over the MIM's capm as met4-to-met3 wiring in addition to the MIM
 device (182 fF between ``gdl`` and ``nbig``, 119 fF between ``gdl`` and ``nc3``), about 4 % of each

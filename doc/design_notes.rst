@@ -102,7 +102,7 @@ ss_cold and 1.71 V the gate's NMOS has about 0.1 V of overdrive, so the switch r
 it the stand-in, grows where the mirror is fastest.
 
 Each gate's PMOS (lvt) is now four times wider (64 um), so the switch resistance is small beside the
-resistor and follows the PMOS mobility, and the stand-in is 0.29 pF (12 um square). With the tap
+resistor and follows the PMOS mobility, and the stand-in was 0.29 pF (12 um square). With the tap
 capacitors of the next note, the delay bench (``signoff sim signoff/channel.toml delay``, schematic)
 read:
 
@@ -215,6 +215,221 @@ sample gave one firing, 2.69 to 2.90 ns after the MIP started, but the threshold
 the mirror pair's residual under mismatch can move the baseline further than the pedestal allows
 for, and timing_threshold would miss there. No row judges the threshold under mismatch yet
 (``signoff sim signoff/channel.toml timing --corner tt``).
+
+Layout of the DLED core
+-----------------------
+
+ct_dled is drawn by ``layout/core.py`` with gdstk, and ``make layout`` writes
+``build/layout/ct_dled.gds``. The script reads every device's size and nets from
+``cells/ct_dled.spice`` and holds only the placement, so a resized device reaches the layout at the
+next build, and a device that the placement does not name stops the script. The estimated wire
+capacitors were removed from the schematic when the core was drawn.
+
+.. image:: core_layout.png
+   :width: 60 %
+
+The picture is drawn from the GDS by ``klayout -zz -r layout/picture.py``.
+
+The transistors stand in six rows of diffusion islands, from the bottom: the mirror pair's main
+devices, their cascodes, the inverting mirror's main devices, its cascodes, the NMOS bias devices
+and switches, and the PMOS bias devices and switches. An island holds all fingers of one device
+that share a gate. The mirror devices are split into islands of two 10 um fingers, source, gate,
+drain, gate, source, and the islands follow the orders below (a dash is a dummy with every terminal
+on the row's body net, which LVS drops).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Devices (letter)
+     - Order
+   * - 1
+     - xmd (D), xmo (O), xml (L)
+     - ``-DOLDDLOD-``
+   * - 2
+     - xmcd (D), xmco (O), xmcl (L)
+     - ``-DODLDODLDODLLDODLDODLDOD-``
+   * - 3
+     - xmp (P), xmq (Q)
+     - ``-PQPQPQQPQPQP-``
+   * - 4
+     - xmcp (P), xmcq (Q)
+     - four wells, ``-PPPPPP``, ``QQQQQQ``, ``QQQQQQ``, ``PPPPPP-``
+
+The diode and the direct and delayed copies share one centroid in rows 1 and 2, and the inverting
+mirror's mains share one in row 3. Each PMOS cascode sits in a well on its own source, so row 4 is
+common-centroid by wells.
+
+Every row has its substrate or well tap in li right above the diffusion, within 15 um of every
+diffusion. Sources and drains rise in met1 across the tap to met2 rails above it, and gates drop to
+met2 rails below. Each net has one vertical met3 trunk right of the rows, and every rail ends on its
+trunk through a via2. The resistors stand above the rows. The 478 um resistor of the disabled path
+is 16 segments of 29.875 um joined in met1, which LVS merges into one. The MIM capacitors form one
+column right of the trunks. Both plates leave on met4 stubs (the bottom plate through via3 on a met3
+tab) that end on their trunks through via3. The ports are labelled in met3 on their trunks.
+
+Sign-off of the drawn core
+--------------------------
+
+``signoff run signoff/core.toml --only drc,lvs,pex`` gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC (KLayout deck and Magic)
+     - no violation
+   * - LVS
+     - 34 devices and 11 ports match
+   * - area
+     - 30981 um2
+   * - wiring capacitance, coupling included
+     - 1944 fF
+
+The extracted capacitance of the nodes that set the delays is summed below over every neighbour.
+The capacitance between ``gdl`` and the tap capacitors' bottom plates is mostly Magic's count of
+met4 over the MIMs, described under the next heading.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Total (fF)
+     - To vss (fF)
+     - Largest neighbours (fF)
+   * - gdl
+     - 511
+     - 40
+     - nbig 180, nc3 117, nc2 88
+   * - gdd
+     - 77
+     - 35
+     - gdl 28, iin 6, pd_s 2
+   * - pd
+     - 135
+     - 11
+     - pd_m 40, pd_s 29, vdd 21
+   * - sum
+     - 94
+     - 5
+     - ps_out 35, sum_s 27, vcp 9
+   * - iin
+     - 193
+     - 30
+     - iin_s 48, rl 36, rd 35
+   * - nc3
+     - 181
+     - 39
+     - gdl 117, nbig 10, nc2 8
+   * - nbig
+     - 236
+     - 40
+     - gdl 180, nc3 10, vcp_d 2
+
+The rows on the extracted core come from ``signoff sim signoff/channel.toml delay`` and ``signoff
+sim signoff/channel.toml cancel`` at commit fbcee57. The last line is the spread of
+cancellation_mismatch over its 10 samples at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - d0 (ns)
+     - d1 (ns)
+     - d2 (ns)
+     - d3 (ns)
+     - step_min (ns)
+     - cancellation
+   * - tt
+     - 0.242
+     - 0.500
+     - 0.745
+     - 0.835
+     - 0.090
+     - 0.264
+   * - ss_hot
+     - 0.242
+     - 0.601
+     - 0.917
+     - 1.029
+     - 0.112
+     - 0.295
+   * - ss_cold
+     - 0.141
+     - 0.486
+     - 0.751
+     - 0.841
+     - 0.090
+     - 0.343
+   * - ff_cold
+     - 0.234
+     - 0.408
+     - 0.585
+     - 0.653
+     - 0.067
+     - 0.238
+   * - tt, 10 samples
+     -
+     -
+     -
+     -
+     -
+     - 0.254 to 0.266
+
+The core's own row core_delay (``signoff run signoff/core.toml --only spec``, same commit) reads
+the d3 column above, 0.653 ns at the least (ff_cold).
+
+Code 0 on the extracted core
+----------------------------
+
+The drawn core reads 0.242 ns at code 0 at tt, against 0.187 ns on the schematic with the
+estimated wire loads (under Delayed copy leading at code 0) and 0.174 ns on the schematic with none. The same bench was run on the
+extracted netlist with the capacitors of one group of nets taken out by hand (tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Capacitors taken out
+     - d0 (ns)
+   * - none
+     - 0.242
+   * - nc1 to nc3 and nbig to vss
+     - 0.197
+   * - gdl to vss
+     - 0.227
+   * - every one on pd, pd_m, pd_s and ps_out
+     - 0.203
+   * - every one on gdd and rd
+     - 0.259
+
+At code 0 every tap switch is open, so ``gdl`` carries each tap capacitor in series with its bottom
+plate's capacitance to the substrate, 15 fF (nc1), 28 fF (nc2), 39 fF (nc3) and 40 fF (nbig). The
+20 fF estimate on ``gdl`` held none of it. That capacitance comes with a MIM on met3, and the other
+orientation would put it on ``gdl`` directly. The mirror's gate ``pd`` carries about 100 fF more than
+its estimate, mostly between the source and drain strips of the cascode fingers. The direct gate's
+own wiring slows the direct copy and so shortens code 0. Every row still holds, with 8 ps to spare
+on delay_lowest at tt and ss_hot. The stand-in on the direct gate was then re-centred on the
+extracted core (12 to 14.5 um square, 0.42 pF), which put code 0 at 0.189 ns (tt), 0.167 ns
+(ss_hot), 0.066 ns (ss_cold) and 0.200 ns (ff_cold) in the delay bench on the extracted core.
+
+Note that Magic counts met4 over the MIM's capm as met4-to-met3 wiring in addition to the MIM
+device (182 fF between ``gdl`` and ``nbig``, 119 fF between ``gdl`` and ``nc3``), about 4 % of each
+capacitor. The top plate shields met3 from met4, so the real capacitance is the MIM's alone. This
+adds about 4 % to the tap capacitors in every extracted run, and taking it out moved code 0 by less
+than 1 ps.
+
+Layout failures
+---------------
+
+The first LVS run found xmcp and xmcq at twice their width, because the script shared each
+device's fingers out over the islands of one well instead of all four. The first drawing also
+failed DRC in three places. The four PMOS cascode wells stood 1.2 um apart, under
+the 1.27 um well spacing, and were moved to 1.5 um. Each gate bar's poly enclosed its contacts by
+0.075 um on one side, under the 0.08 um that a contact on a narrow bar needs in one direction, so
+the bar is now 0.34 um tall. The taps ran above the rails, up to 16.8 um from the far end of a 10 um
+finger, and Magic's latch-up rules (LU.2, LU.3) allow 15 um. The taps now run right above the
+diffusion in li, and the metal strips cross them.
 
 Supply coupling through the auxiliary amplifier
 -----------------------------------------------

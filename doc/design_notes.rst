@@ -579,7 +579,7 @@ compensation capacitor, a slower NMOS mirror) cost phase margin at ss_cold or ff
 proportion, and the one that kept the margin (a zero resistor) lost the peak again. The folded
 amplifier lowered the conveyor's share from 3.0 to 2.8 uA at ss_hot. With code 2 at 0.69 ns and
 the 12 uA pedestal the devices on ``sum`` give 2.4 uA, mostly the two NMOS copies of the DLED, the
-conveyor 2.9 uA, and the figure is 3.81 uA. The row then needs the conveyor's share under 1.8 uA,
+conveyor 2.8 uA, and the figure is 3.74 uA with the drawn DLED core. The row then needs the conveyor's share under 1.8 uA,
 about 40 % less input noise voltage than the kept circuit has. Power at tt is 9.65 mW, so the TIA's tail was left at 1 mA.
 
 Two MIPs at code 0 after the fold
@@ -588,8 +588,10 @@ Two MIPs at code 0 after the fold
 At delay code 0 the p.e. is the short first lobe of a cell's response, and the folded conveyor
 makes it smaller at ss_cold (0.098 mV against 0.124 mV with the first cut, both with the 12 uA
 pedestal). The code for 60 p.e. then sits 7.2 mV above the baseline in place of 10.0 mV, and as the
-second MIP's tail falls back through ``vbl`` the dark cells fire the discriminator a third time (``signoff sim signoff/channel.toml twomip --corner ss_cold``). Every
-other corner gives two firings. The row function_code0 is open again at ss_cold.
+second MIP's tail falls back through ``vbl`` the dark cells fired the discriminator a third time
+with the schematic DLED (``signoff sim signoff/channel.toml twomip --corner ss_cold``). With the
+drawn DLED core the same bench gives two firings at every corner (threshold 86 p.e. at ss_cold),
+so the margin there is small.
 
 Attempts on the rows still open
 -------------------------------
@@ -618,7 +620,8 @@ Each attempt below was run at the corner named, on the schematic.
    * - supply_coupling (tt)
      - 3: auxiliary amplifier folded, with ``g`` held against vss (see the note above)
      - 14.2 to 6.5 uA at tt, 6.0 to 7.2 uA over the corners; after the DLED's code-0 fix 5.5 uA at
-       tt and 4.9 to 6.3 uA over the corners, most of it through the DLED's inverting mirror
+       tt and 4.9 to 6.3 uA over the corners, most of it through the DLED's inverting mirror; 5.7 uA
+       at tt and 4.9 to 6.7 uA with the drawn DLED core
    * - noise (ss_hot)
      - 3a: the folded auxiliary amplifier with fold sources at L = 1 and gm/ID 5 and a mirror at L = 1
      - 4.2 to 3.8 uA (peak 609 Ohm), conveyor phase margin 46.6 deg at ss_cold; the later headroom
@@ -643,7 +646,7 @@ Each attempt below was run at the corner named, on the schematic.
      - 3g: kept circuit, fold sources at L = 0.5 and gm/ID 6, mirror at L = 0.25, 1.8 pF
      - 4.01 uA (peak 552 Ohm; conveyor 2.76 uA, ``sum`` 2.86 uA), phase margin 48.6 deg or more;
        3.81 uA (peak 624 Ohm; conveyor 2.91 uA, ``sum`` 2.41 uA) once code 2 moved to 0.69 ns and
-       the pedestal to 12 uA
+       the pedestal to 12 uA, and 3.74 uA with the drawn DLED core
    * - timing_threshold (fast_high_rc)
      - 1: pedestal from 6.5 to 24 uA
      - 94.5 to 62.5 p.e., but one mismatch sample at tt found no code for 60 p.e.

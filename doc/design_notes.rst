@@ -568,7 +568,8 @@ then reached only 34.7 p.e. at code 63, because the residual under mismatch spre
 50 codes (see the note on the threshold code under mismatch). The pedestal is now 12 uA, which
 centres both spreads in the DAC's range. The timing bench then chose code 26 (62.3 p.e.) at tt,
 codes 4 to 59 over the ten samples at tt (60.8 to 62.8 p.e.), code 7 (62.6 p.e.) at fast_high_rc
-and code 42 (61.3 p.e.) at slow_cold (``signoff sim crossings/crossings.toml timing``).
+and code 42 (61.3 p.e.) at slow_cold (``signoff sim crossings/crossings.toml timing``). With the
+drawn DLED core the crossings gave code 6 (60.0 p.e.) and code 41 (61.7 p.e.).
 
 Noise against the code-2 peak
 -----------------------------

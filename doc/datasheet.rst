@@ -3,18 +3,20 @@ coast-tick datasheet
 
 coast-tick is one SiPM timing channel on the 1.8 V devices of SKY130. The sensor's anode current
 enters ``in``, a regulated PMOS common gate (ct_conveyor) holds ``in`` at about 1.24 V and passes the
-current to an NMOS mirror pair of gain 1/2 (ct_dled). The direct copy sinks from the summing node
+current to an NMOS mirror pair of gain 1/2 (ct_dled). The common gate's gate is driven by a folded
+cascode amplifier whose output is referred to vss, so that supply ripple does not reach ``in``. The direct copy sinks from the summing node
 ``sum``. The other copy passes a switched RC delay in its gate and a 1:1 PMOS mirror, which sources it
 back into ``sum``, so that every dark-count pulse collapses into a short spike. A resistive-feedback
 transimpedance stage (ct_tia, Rf = 3 kOhm) holds ``sum`` at ``vbl`` and gives ``vo``. A 6-bit DAC
-(ct_dac) sources the threshold current into ``sum`` less a fixed 6.5 uA pedestal, and the
+(ct_dac) sources the threshold current into ``sum`` less a fixed 12 uA pedestal, and the
 discriminator (ct_disc) fires ``hit`` when ``vo`` rises through ``vbl``. Its one-sided hysteresis
 (about 36 mV) is removed 29 to 35 ns after each firing. ct_ctrl decodes the pins into the selects,
 and ct_bias makes every bias from the 20 uA bench current.
 
-Every figure below is from the schematic with estimated wire loads (no layout is drawn yet). The
-operating figures come from the whole run ``signoff run signoff/channel.toml`` of the first cut, and
-the results table names its own run.
+ct_dled is drawn (``layout/core.py``), and every figure of a bench that holds it comes from its
+extracted netlist with the other blocks as schematics with estimated wire loads. The operating
+figures come from the whole run ``signoff run signoff/channel.toml`` of 21 December 2026 on commit
+9b2933e, and the results table names its own run.
 
 Pins
 ----
@@ -57,22 +59,22 @@ Operating figures at the typical corner
      - Value
      - Source
    * - One p.e. at ``vo``, delay code 2
-     - 0.66 mV (0.51 to 1.13 mV over the corners)
+     - 0.83 mV (0.69 to 1.20 mV over the corners)
      - timing bench, ``pe_mv``
    * - Direct-path transimpedance R_T
-     - 1.26 kOhm
+     - 1.24 kOhm
      - cancel bench, ``rt_ohm``
    * - Threshold code for 60 p.e., delay code 2
-     - 16 (62.3 p.e.), trip point 61.0 p.e.
+     - 25 (60.6 p.e.), trip point 59.5 p.e.
      - timing bench
    * - Dark baseline rms at ``vo``, delay code 2
-     - 7.7 mV over 50 to 250 ns (about 12 p.e.)
+     - 10.9 mV over 50 to 250 ns (about 13 p.e.)
      - dark record of the timing bench (``dark.txt``)
    * - Supply current
-     - 5.05 mA
+     - 5.36 mA
      - power bench, ``ma``
    * - DAC LSB, pedestal
-     - 1.00 uA, 6.5 uA
+     - 1.00 uA, 12 uA
      - dac bench
 
 Results
@@ -84,10 +86,10 @@ the samples where the row has them. The crossings outside CI are in the crossing
 
 .. include:: results.rst
 
-Noise breaks down at ss_hot into 3.0 uA from the conveyor, 2.9 uA from the devices on ``sum`` and
-0.4 uA from the sensor's resistors, each in the row's own terms. Supply coupling comes mostly from
-the conveyor's auxiliary amplifier: with that amplifier replaced by an ideal one in a block run at
-tt, the coupling fell to a quarter.
+Noise breaks down at ss_hot into 2.8 uA from the conveyor, 2.4 uA from the devices on ``sum`` and
+0.4 uA from the sensor's resistors, each in the row's own terms. The largest path of supply coupling
+is the DLED's inverting mirror, whose gate and output cascode source follow vdd (3.1 uA at tt), and
+the conveyor, TIA and DAC add 0.9, 0.4 and 0.4 uA. The design notes give the analysis of both.
 
 Curves
 ------
@@ -102,19 +104,28 @@ The 55 GHz dark train at delay code 3 and with the delay path disabled (cancel b
 
 .. image:: mip.png
 
-One MIP at 150 ns in the dark train at delay code 2 with the threshold at 62.3 p.e. (timing bench,
+One MIP at 150 ns in the dark train at delay code 2 with the threshold at 60.6 p.e. (timing bench,
 tt).
+
+.. image:: core_layout.png
+
+The drawn ct_dled (``layout/picture.py``).
 
 The plots are drawn by ``doc/plots.py`` from the run's folder.
 
-Limits of this first cut
-------------------------
+Limits
+------
 
-Above about 3.5 mA of input current the common gate and the inverting mirror's diode run out of
-headroom, which the peak of a MIP reaches for a few ns. The DC residual of the mirror pair moves
-by 7 to 26 mV at ``vo`` when the input current rises by 1 to 1.5 mA at the slow corners, which is
-less than one code-2 threshold but more than 60 p.e. at delay code 0.
+The channel is linear up to about 2 mA of input current above the mean dark current. Above that
+the delayed copy's NMOS cascode leaves saturation, because it shares vdd less the PMOS diode's Vsg
+with its main, and the mirror pair's residual moves ``vo`` (59 mV for 2 mA and 195 mV for 3 mA at
+ss_cold). A MIP's peak passes that range for a few ns, and every function and timing row holds with
+it. With 3 mA into ``in`` the conveyor's loop gain falls but its phase margin stays above 57 degrees.
+
+At ff and 85 C, which the specification's ranges allow but the sign-off corners do not hold, code 0
+of the delay reads 0.27 to 0.33 ns against 0.25 ns (crossings document).
 
 The benches drive every code pin from an ideal level through 1 kOhm and hold it for the whole run,
-so no pin edge occurs during a record; the response of the channel to a code change is not yet
-simulated.
+so no pin edge occurs during a record; the response of the channel to a code change is not
+simulated. No block is self-biased, because every bias derives from ``ibias``, so no start-up case
+applies.

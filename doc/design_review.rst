@@ -191,3 +191,174 @@ pedestal, the discriminator's operating point and the probes' placement. Note th
 sensor, with 1 to 5 pF on ``in``, the conveyor's margin falls to 12 to 43 degrees. The channel is
 used only with the sensor, and the input bench is an AC analysis, which reads the impedance either
 way.
+
+Review of the first cut
+-----------------------
+
+The first cut was then measured as a whole and read against its netlists and waveforms. The cases
+below came from that reading, from runs at the crossings of the specification's ranges, and from
+one-line changes to the measurement code run against its tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - B1
+     - 20 mV on vdd read 14.2 to 20.6 uA input-referred. The auxiliary pair's PMOS mirror load
+       followed vdd on its diode side but not on ``g``, so its drain junction and overlap (about
+       0.17 pF) moved ``g`` and ``in``, and the sensor's 73 pF turned 1.4 mV at ``in`` into 40 uA.
+     - breaks supply_coupling
+     - The auxiliary amplifier is a folded cascode whose output is held against vss, with its
+       cascode level taken from ``vri`` and filtered to vss. The row reads 4.9 to 6.7 uA. The
+       largest path left is the DLED's inverting mirror, whose gate and output cascode source
+       follow vdd (3.1 uA at tt). Three attempts are recorded and the row stays open.
+     - ``supply`` bench at every corner; the path analysis in the design notes; pending.
+   * - B2
+     - The noise row read 4.18 uA at ss_hot, because it divides by the code-2 peak, about a fifth
+       of the direct one.
+     - breaks noise
+     - Code 2 now sits at 0.69 ns at tt, which raises the divisor, and the folded amplifier
+       lowered the conveyor's share. The row reads 3.74 uA. A faster conveyor loop raised the
+       divisor further only by losing phase margin. Three attempts are recorded and the row stays
+       open.
+     - ``noise`` bench with its shares; pending.
+   * - B3
+     - Code 0 read -0.084 ns at ss_cold, so the delayed copy led and each cell's response began
+       with its negative lobe; that same lobe gave four firings in function_code0 at ss_cold.
+     - breaks function_code0
+     - Each gate's PMOS is four times wider, so the switch no longer sets the stand-in's delay,
+       and the stand-in was re-centred on the extracted core. Code 0 reads 0.066 to 0.200 ns and
+       function_code0 gives two firings at every corner. At ff and 85 C code 0 still reads 0.27 to
+       0.33 ns on the schematic.
+     - project row ``delay_lead`` (code 0 at 20 ps or more) and ``twomip`` at every corner; the
+       hot crossings stay in pending.
+   * - B4
+     - No run held the function under mismatch, although the mirror pair's residual moves the
+       baseline against the threshold.
+     - margin on function
+     - Project row function_mismatch: exactly one firing in each of ten fixed-seed mismatch
+       samples of the timing bench at tt. The pedestal was set so that the residual's spread over
+       those samples stays within the DAC's codes.
+     - project row ``function_mismatch``.
+   * - B5
+     - disc_hold read 26.2 to 39.1 ns in its 25 to 40 ns window, and 19.7 to 79.6 ns at the
+       crossings. The mirror pair's stack runs out of headroom above about 3.5 mA.
+     - margin on disc_hold; input range
+     - The hold timer is a gate capacitor drained by a current mirrored off the bias, 28.6 to
+       35.1 ns over corners and crossings. For the mirror pair the analysis shows that the stack of
+       the delayed copy, not the cascode bias, sets the limit, and two cascode biases taken from
+       the mirror's gate failed at ss_cold. The channel is specified as linear up to about 2 mA
+       above the mean dark current, and every function row holds with a MIP.
+     - ``disc`` bench at every corner and crossing; ``timing`` and ``twomip`` benches.
+   * - B6
+     - 20 of 42 one-line changes to the measurement code passed its tests. No bench function had
+       a case of known answer, and several measurements accepted NaN or a search start outside the
+       record.
+     - hides faults
+     - Every printed figure has a known-answer case from a written file, with both orders where a
+       worst or a first is picked and a garbled input that must fail. A run of 40 one-line changes
+       afterwards was caught in full.
+     - pytest, ``tests/``.
+   * - B7
+     - Comments and sizing scripts disagreed with the cells (the conveyor's current, the pedestal,
+       the old conveyor in its sizing script), a tap resize could silently do nothing, and results
+       were typed into two documents by hand.
+     - misleads
+     - The sizing scripts print the sizes that the cells hold, the tap resize fails when it finds
+       no device, and one generated results table is included by the datasheet.
+     - ``sizing/size_frontend.py``, ``sizing/size_dled.py``; pytest of the results script.
+   * - B8
+     - At ff, 85 C, 1.71 V with high passives code 0 of the DAC already sat 94 p.e. above the
+       baseline, because the mirror pair's residual rose to 21 uA; code 0 of the delay read
+       0.276 ns, disc_hold and disc_input missed.
+     - breaks timing_threshold at a crossing
+     - The pedestal is 12 uA, which puts the residual's spread over corners, crossings and
+       mismatch inside the DAC's range (60.0 p.e. at that crossing). disc_hold and disc_input are
+       met at every crossing. The code-0 delay at the hot crossings stays listed.
+     - ``make crossings`` and its document.
+
+Review of the amended plan
+--------------------------
+
+The repairs above changed the plan in five places: a folded auxiliary amplifier with a floor on
+``g``, a 12 uA pedestal, longer delay taps with a wider gate switch and a re-centred stand-in, a
+current-drained hold timer, and the drawn core. A reviewer with no part in the design read only the
+requirements, the plan and these changes, worked the cases by hand with single-device operating
+points, and reported the cases below. Figures marked as estimates are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - C1
+     - With the devices on ``sum`` at 2.4 uA and the sensor at 0.6 uA the conveyor's share must fall
+       from 2.8 to 1.7 uA. The auxiliary pair already runs at gm/ID 13.4 at ss_hot, so widening it
+       gives at most 1.9 times the gm, and the fold sources add about half again to its input noise
+       (estimated).
+     - breaks noise
+     - None yet. The next attempt widens the pair towards weak inversion, lengthens the fold
+       sources, and runs the DLED's NMOS copies at lower gm/ID, within a new power budget.
+     - ``noise`` bench; pending.
+   * - C2
+     - 9.65 mW at tt leaves 0.35 mW under the limit, and ff_cold reads 10.3 mW. The pair's tail
+       (1.8 mA) exceeds one fold source (about 1 mA, estimated), so a fully steered pair empties one
+       fold node.
+     - margin on power
+     - None for the row, which is met at tt. A power allocation comes with the noise fix above.
+     - ``power`` bench.
+   * - C3
+     - With the DLED's path removed the rest still sums to 1.7 uA at tt, about 2.3 uA at the worst
+       corner (estimated by the measured corner spread). The DLED's path is about 78 fF from
+       ``sum`` to a node that follows vdd, and a filtered rail for the inverting mirror would need
+       600 pF or a 70 mV drop.
+     - breaks supply_coupling
+     - None yet: the delayed copy's inversion must move to a vss-referenced path, or the direct
+       path must carry a matched coupling, and the conveyor's path must return to about 0.4 uA.
+     - ``supply`` bench; pending.
+   * - C4
+     - On the plan's p.e. scale the residual at ff, 85 C, 1.89 V is 53 to 130 p.e. and spreads
+       by about 50 uA over the mismatch run at tt, which no single pedestal fits in 63 codes.
+     - margin on timing_threshold
+     - The measured p.e. at ``sum`` is larger than the plan's scale. The timing bench found a
+       code between 60 and 66 p.e. at every corner, at the crossings and in all ten mismatch
+       samples at tt (codes 12 to 37). A slow baseline holder would remove the residual from the
+       threshold's range and is the fix if the spread grows.
+     - project row ``function_mismatch``; ``make crossings``.
+   * - C5
+     - Code 0 spans 0.066 ns (ss_cold, extracted) to 0.27 to 0.33 ns (ff, 85 C, schematic), wider
+       than the 0.23 ns window, so no fixed stand-in capacitor holds every crossing.
+     - breaks delay_lowest at the hot crossings
+     - None yet. A MOS gate capacitor and a faster mirror at L = 0.35 were tried and not kept
+       (design notes). A replica of the mirror's lag in the direct path is the next attempt.
+     - ``delay`` bench and project row ``delay_lead`` at every corner; the crossing stays in
+       pending.
+   * - C6
+     - With a stand-in diode the reviewer found the common gate at about 0.1 V of Vsd at 3 mA at
+       ss_hot (estimated), so the clamp binds from about 3 mA, well short of a 5 mA peak, and the
+       clamp's level rises at hot corners.
+     - breaks the plan's 0 to 6 mA range
+     - None for the rows: every function and timing row holds with a MIP at every corner, and the
+       datasheet states linear operation up to about 2 mA above the dark current. With 3 mA into
+       ``in`` the loop gain falls (crossover 8 MHz at ss_hot) but the loop stays stable.
+     - ``timing``, ``twomip`` and ``stability_mip`` benches.
+   * - C7
+     - The conveyor's margin of 52 to 55 degrees was measured only at 1.3 mA, and the common gate's
+       transconductance rises on a MIP's leading edge.
+     - margin on conveyor_stability
+     - A second stability bench at 3 mA into ``in``. Its margin reads 57.8 to 110 degrees over the
+       four corners, because the loop gain falls as the common gate nears triode.
+     - project row ``conveyor_margin_mip``.
+
+Checked and not faults: the fold sources' headroom at 1.71 V and ss_cold, the hold timer's
+arithmetic against the measured 28.6 to 35.1 ns, the monotonic delay codes, and the DAC's step of
+1.9 to 4.7 p.e.

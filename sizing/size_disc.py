@@ -14,7 +14,7 @@ VBP_DENSITY = 1e-6
 VBN_DENSITY = 5e-6
 
 TAIL = 160e-6
-PAIR_W, PAIR_L = 82.0, 0.35
+PAIR_W, PAIR_L = 60.0, 0.35
 # each sink carries more than the pair gives one side at 45 mV below the trip point
 SINK_REFERENCE, SINK_REFERENCE_W, SINK_W, SINK_L = 10e-6, 2.0, 25.0, 4.0
 # the 2 um reference diode's narrow-width threshold; the sinks run at 140 uA in simulation, not 125
@@ -29,11 +29,16 @@ STAGE3_W, STAGE3_L = 2.0, 0.5
 MIRROR_W, MIRROR_L = 4.0, 0.5
 
 HYSTERESIS = 35e-3
-OFFSET_LIMIT = 3.5e-3
+# disc_offset holds 5 p.e. at tt, where the timing bench measured one code-2 p.e. as 0.834 mV
+OFFSET_LIMIT = 5 * 0.834e-3
 INPUT_CAP_LIMIT = 50e-15
 
-TIMER_R_W, TIMER_R_L = 0.69, 50.0
-TIMER_C_SIDE = 20.0
+# hold timer: a gate capacitor precharged to vdd and drained by a vbn mirror until the inverter trips
+TIMER_SINK_W = 2.0
+TIMER_GATE_W, TIMER_GATE_L = 8.0, 5.2
+TIMER_SWING = 0.9
+# thin-oxide thickness of the nfet_01v8 card
+OXIDE = 4.148e-9
 
 
 def card(pattern, path, subckt=None):
@@ -148,10 +153,10 @@ def main():
     hysteresis = TAIL * math.tanh(HYSTERESIS * pair["gmid"] / 2)
     print(f"hysteresis current for {HYSTERESIS * 1e3:.0f} mV: {hysteresis * 1e6:.1f} uA")
 
-    timer_r = resistance(TIMER_R_W, TIMER_R_L)
-    density = card(r"sw_cap_mim_ca\s*=\s*\{(\S+?)\+", "parameters_cap_nom.spice")
-    timer_c = density * TIMER_C_SIDE ** 2
-    print(f"timer: {timer_r / 1e3:.1f} kOhm and {timer_c * 1e12:.2f} pF, RC {timer_r * timer_c * 1e9:.1f} ns")
+    timer_c = 3.9 * 8.854e-12 / OXIDE * TIMER_GATE_W * TIMER_GATE_L * 1e-12
+    timer_i = VBN_DENSITY * TIMER_SINK_W
+    print(f"timer: {timer_c * 1e12:.2f} pF drained by {timer_i * 1e6:.0f} uA over {TIMER_SWING} V, "
+          f"{timer_c * TIMER_SWING / timer_i * 1e9:.1f} ns")
 
     if total > OFFSET_LIMIT or input_cap > INPUT_CAP_LIMIT:
         raise SystemExit("the sizing misses its offset or input capacitance limit")

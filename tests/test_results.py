@@ -42,9 +42,10 @@ def test_results_table(cases):
     assert rows["Row"] == ["Row", "Limit", "Typical", "Worst (where)", "Source", "Run", "Status"]
 
     # the typical value is the tt entry wherever it stands among the corners
-    assert rows["delay_lowest"][1:5] == ["at most 0.25 ns", "0.126 ns", "0.162 ns (ss_hot)", "schematic"]
+    assert rows["delay_lowest"][1:5] == ["at most 0.25 ns", "0.126 ns", "0.162 ns (ss_hot)",
+                                         "schematic, ct_dled extracted"]
     assert rows["delay_highest"][1:5] == ["at least 0.45 ns", "0.746 ns", "0.541 ns (ff_cold)", "extracted"]
-    assert rows["noise"][2:4] == ["not run at tt", "4.18 uA (ss_hot)"]
+    assert rows["noise"][2:5] == ["not run at tt", "4.18 uA (ss_hot)", "schematic"]
     assert rows["noise"][6] == "missed on the schematic, open in signoff/pending"
     assert rows["delay_lowest"][6] == "met on the schematic"
     assert rows["model_agreement"][4] == "model"
@@ -134,3 +135,12 @@ def test_config_with_a_bad_include_fails(tmp_path):
     config.write_text('include = "tests/cases/results/limits.toml"\n[[spec]]\nname = "x"\n')
     with pytest.raises(ResultsError, match="without a name or a figure"):
         results.load_config(config)
+
+
+def test_source_without_netlists_keeps_the_command_label(cases, tmp_path):
+    run = copy_run(cases, tmp_path)
+    shutil.rmtree(run / "netlists")
+    row = {"name": "delay_lowest", "figure": "delay.d0_ns"}
+    entries = [("tt", 0.1, "ns", "schematic")]
+    assert results.source(row, entries, run) == "schematic"
+    assert results.source(row, entries) == "schematic"

@@ -1,0 +1,3 @@
+* extracted
+.subckt ct_dled iin sum vdd vss
+.ends ct_dled

@@ -1,0 +1,2 @@
+.subckt ct_tia sum vo vdd vss
+.ends ct_tia

@@ -38,7 +38,7 @@ The longest transient, a 250 ns record of the whole channel with the logic's tra
 
 On a fresh machine with the tools below, from a clone of this repository:
 
-    make          # trains, the logic's netlist, the gm/ID tables
+    make          # trains, the logic's netlist, the gm/ID tables, the drawn core's GDS
     make test     # pytest, then signoff run on every configuration in signoff/
 
 `make demo` runs the timing bench at the typical corner and prints what the channel detected.
@@ -48,7 +48,7 @@ last whole sign-off run.
 ## Tools
 
 The project needs ngspice (45), Yosys with read_slang, the sky130A kit under `$PDK_ROOT`, Python 3.11
-with NumPy and pytest, and `signoff`, the sign-off command installed on the machine. `signoff run`
+with NumPy, pytest and gdstk, and `signoff`, the sign-off command installed on the machine. `signoff run`
 judges every row of `signoff/channel.toml` at its corners and ends with one line: only a last line of
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`,
 which CI prints.
@@ -60,10 +60,11 @@ which CI prints.
 | cells/ | one hand-written subcircuit a block |
 | top/ | the channel, included by every deck |
 | rtl/ | ct_ctrl in SystemVerilog and the script that synthesises it to a SPICE netlist |
+| layout/ | the gdstk script that draws ct_dled (`make layout`) and the script of its picture |
 | benches/ | ngspice decks, the bench SiPM and the pin drivers |
 | ct/ | trains, measurements, the timing bench command and the results tables (Python) |
 | sizing/ | gm/ID and delay tables from ngspice (`make sizing`) and the scripts that size from them, run from that folder |
-| signoff/ | the configuration, the copy of the locked limits, and the open items |
+| signoff/ | the configurations (the channel, and the drawn core on its own), the copies of the locked limits, and the open items |
 | crossings/ | the configuration of the crossings run outside CI (`make crossings`) |
 | tests/ | pytest cases and their inputs |
 | doc/ | datasheet, design review, design notes |

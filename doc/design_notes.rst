@@ -657,3 +657,15 @@ Each attempt below was run at the corner named, on the schematic.
    * - function_code0 (ss_cold)
      - 1: NMOS cascodes of the mirror pair at L = 0.5 in place of 0.25 (not kept)
      - the DC residual for 1 mA more input fell from 7.4 to 6.8 mV at ss_cold, too little to matter
+   * - function_code0 (ss_cold)
+     - 2: each gate's PMOS four times wider and a smaller stand-in, so that code 0 leads
+     - four firings to two
+   * - delay_lowest (ff, 85 C crossings)
+     - 1: the same change, on the schematic
+     - 0.276 ns to 0.327 ns at 1.71 V with low passives and 0.268 ns at 1.89 V with high ones
+   * - delay_lowest (ff, 85 C crossings)
+     - 2: NMOS gate capacitor in moderate inversion as the stand-in (not kept)
+     - code 0 moved by less than 15 ps at every corner
+   * - delay_lowest (ff, 85 C crossings)
+     - 3: PMOS mirror at L = 0.35, then its mains alone (not kept)
+     - 0.222 ns, but a code-0 baseline of -196 mV at ff, 85 C, 1.89 V; mains alone 0.277 ns

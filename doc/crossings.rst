@@ -71,9 +71,9 @@ Running
 
 ``make crossings`` runs the benches with ``signoff sim`` into ``build/crossings``, keeps the command's
 output in ``build/crossings.log``, and writes ``doc/crossings_table.rst`` from both with
-``python3 -m ct.results --crossings``. The run took 5 minutes on two cores (8 minutes with
-``CROSSING_JOBS=1``). The target writes the table when rows are missed, and then fails. A figure
-that a bench did not print shows "no figure" in the table.
+``python3 -m ct.results --crossings``. The run took 7 minutes with ``CROSSING_JOBS=6``. The target
+writes the table when rows are missed, and then fails. A figure that a bench did not print shows
+"no figure" in the table.
 
 Results
 -------
@@ -83,19 +83,15 @@ Results
 Findings
 --------
 
-In the run named above (commit ab79dfc, schematic with estimated wire loads), every row held at every
-crossing except two.
+In the run named above (commit a67034f, ct_dled extracted, the other blocks as schematics with
+estimated wire loads), every row held at every crossing except one.
 
-delay_lowest reads 0.327 ns at fast_hot and 0.254 ns at fast_high_rc against 0.25 ns, while the
-sign-off corners read 0.183 ns at most. The inverting mirror's lag grows with temperature faster
-than the direct gate's stand-in. The case is listed in signoff/pending and is not yet mended in
-ct_dled.
+delay_lowest reads 0.358 ns at fast_hot and 0.275 ns at fast_high_rc against 0.25 ns, while the
+sign-off corners read 0.199 ns at most. The inverting mirror's lag grows with temperature faster
+than the direct gate's stand-in, and the attempts to make the stand-in follow the transistors are
+in the design notes. The case is listed in signoff/pending.
 
-timing_threshold reads 72.1 p.e. at fast_high_rc against 66 p.e. The lowest threshold code, 0,
-already sits that far above the baseline, because the pedestal and the mirror pair's residual
-together move ``vo`` 51.8 mV below ``vbl`` while one p.e. is 0.72 mV. No lower code exists, so the
-case is listed in signoff/pending. Every crossing still gave exactly one firing, 2.56 to 3.09 ns
-after the MIP started.
-
-The discriminator's hold reads 28.6 to 35.1 ns and its input capacitance 43.3 fF at most over the
-crossings.
+timing_threshold reads 60.0 to 63.1 p.e., with the 12 uA pedestal (94.5 p.e. at fast_high_rc with
+the first cut's 6.5 uA). Every crossing gave exactly one firing, 2.85 to 3.23 ns after the MIP
+started. The discriminator's hold reads 28.6 to 35.1 ns and its input capacitance 43.3 fF at most,
+the conveyor's phase margin 51.0 degrees at least, and the power 9.35 mW at most.

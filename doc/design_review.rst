@@ -233,8 +233,8 @@ one-line changes to the measurement code run against its tests.
      - breaks function_code0
      - Each gate's PMOS is four times wider, so the switch no longer sets the stand-in's delay,
        and the stand-in was re-centred on the extracted core. Code 0 reads 0.066 to 0.200 ns and
-       function_code0 gives two firings at every corner. At ff and 85 C code 0 still reads 0.27 to
-       0.33 ns on the schematic.
+       function_code0 gives two firings at every corner. At ff and 85 C code 0 still reads 0.28 to
+       0.36 ns on the extracted core.
      - project row ``delay_lead`` (code 0 at 20 ps or more) and ``twomip`` at every corner; the
        hot crossings stay in pending.
    * - B4

@@ -144,3 +144,8 @@ def test_source_without_netlists_keeps_the_command_label(cases, tmp_path):
     entries = [("tt", 0.1, "ns", "schematic")]
     assert results.source(row, entries, run) == "schematic"
     assert results.source(row, entries) == "schematic"
+
+
+def test_run_path_is_named_from_the_build_folder():
+    assert results.project_path("/tmp/clone/build/signoff/channel/spec") == "build/signoff/channel/spec"
+    assert results.project_path("runs/spec") == "runs/spec"

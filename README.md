@@ -30,9 +30,10 @@ source and the run, are in `doc/results.rst`, which the datasheet includes. Afte
 `build/signoff/channel/spec/` folder. The crossings that CI does not run are in `doc/crossings.rst`
 (`make crossings`).
 
-The longest transient, a 250 ns record of the whole channel with the logic's transistors, takes
-47 s on one thread. The whole `.ci/run` took 8.2 minutes in a clean clone on this machine's 8 cores
-(pytest 29 s, then the sign-off run).
+The whole `.ci/run` took 17.9 minutes in a clean clone of commit 6243052 on this machine's 8 cores
+(pytest 19 s, then the sign-off runs of the channel and of the drawn core). In that run the longest
+transient, a 250 ns record of the whole channel with the logic's transistors, took 75 s on one
+thread while every core was busy.
 
 ## Use
 

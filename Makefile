@@ -38,7 +38,7 @@ demo: all
 
 # after signoff run signoff/channel.toml
 results:
-	$(PYTHON) -m ct.results doc/results.rst
+	$(PYTHON) -m ct.results --readme README.md doc/results.rst
 
 # outside CI: the block benches and the timing bench at the crossings, then the document's table
 CROSSINGS := slow_cold,fast_hot,slow_low_rc,fast_high_rc

@@ -6,42 +6,4 @@ core delay: direct and delayed single-cell responses at vo, drawn core among the
 .include ../cells/ct_dac.spice
 .include ../cells/ct_disc.spice
 .include $ROOT/build/ct_ctrl.spice
-.include sipm.spice
-.include pins.spice
-.include $ROOT/build/trains/single.spice
-.param dly=0 en=0 thr=32
-
-vdd vdd 0 {vdd}
-ibias vdd ibias 20u
-vcathode cathode 0 30
-xsipm cathode in cell ct_sipm
-xtrain cathode cell ct_train_single
-xchannel in hit dly0 dly1 dly_en thr0 thr1 thr2 thr3 thr4 thr5 ibias vdd 0 coast_tick
-xpins dly0 dly1 dly_en thr0 thr1 thr2 thr3 thr4 thr5 hit vdd ct_pins
-
-* the disabled run gives the direct copy; each code's run subtracted from it gives that code's delayed copy
-.control
-set wr_singlescale
-set wr_vecnames
-save v(xchannel.vo)
-tran 5p 30n 0 10p
-wrdata direct.txt v(xchannel.vo)
-alterparam en=1
-alterparam dly=0
-reset
-tran 5p 30n 0 10p
-wrdata code0.txt v(xchannel.vo)
-alterparam dly=1
-reset
-tran 5p 30n 0 10p
-wrdata code1.txt v(xchannel.vo)
-alterparam dly=2
-reset
-tran 5p 30n 0 10p
-wrdata code2.txt v(xchannel.vo)
-alterparam dly=3
-reset
-tran 5p 30n 0 10p
-wrdata code3.txt v(xchannel.vo)
-.endc
-.end
+.include single_cell.spice

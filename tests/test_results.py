@@ -149,3 +149,22 @@ def test_source_without_netlists_keeps_the_command_label(cases, tmp_path):
 def test_run_path_is_named_from_the_build_folder():
     assert results.project_path("/tmp/clone/build/signoff/channel/spec") == "build/signoff/channel/spec"
     assert results.project_path("runs/spec") == "runs/spec"
+
+
+def test_readme_block_replaces_only_its_markers(cases):
+    block = results.readme_block(CONFIG, cases / "results" / "run", "signoff run signoff/channel.toml",
+                                 commit="abc1234", pending=cases / "results" / "pending")
+    assert block.startswith(results.README_START) and block.endswith(results.README_END)
+    assert "on commit abc1234" in block
+    assert ("| noise | at most 3 uA | 4.18 uA (ss_hot) | schematic | missed on the schematic, open in "
+            "signoff/pending |") in block
+    assert "| delay_lowest | at most 0.25 ns | 0.162 ns (ss_hot) | schematic, ct_dled extracted |" in block
+    text = f"before\n{results.README_START}\nold\n{results.README_END}\nafter\n"
+    assert results.replace_block(text, block) == f"before\n{block}\nafter\n"
+
+
+def test_readme_without_markers_fails():
+    with pytest.raises(ResultsError):
+        results.replace_block("no block here\n", "table")
+    with pytest.raises(ResultsError):
+        results.replace_block(f"{results.README_END}\n{results.README_START}\n", "table")

@@ -1,9 +1,9 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trains logic sizing layout test demo pending results crossings clean
+.PHONY: all trains logic sizing layout model test demo pending results crossings clean
 
-all: trains logic sizing layout
+all: trains logic sizing layout model
 
 trains: build/trains/trains.json
 
@@ -24,6 +24,12 @@ layout: build/layout/ct_dled.gds
 
 build/layout/ct_dled.gds: layout/core.py cells/ct_dled.spice
 	$(PYTHON) layout/core.py $@
+
+model: build/model/coast_tick.osdi
+
+build/model/coast_tick.osdi: model/coast_tick.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 pending:
 	@echo "signoff/pending (open items):"

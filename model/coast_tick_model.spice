@@ -1,0 +1,8 @@
+* the channel's behavioural model; the deck defines the five .model cards
+.subckt coast_tick_model in hit vss
+nconveyor in iout vss ct_conveyor_model
+ndled iout sum vss ct_dled_model
+ntia sum vo vbl vss ct_tia_model
+ndac sum vss ct_dac_model
+ndisc vo vbl hit vss ct_disc_model
+.ends coast_tick_model

@@ -1,0 +1,128 @@
+import math
+
+import numpy as np
+import pytest
+
+from ct import model, trains
+from ct.model import ModelError
+
+VDD = 1.8
+
+
+def test_printed_reads_each_name():
+    log = "Circuit: x\nv(in) = 1.233122e+00\ni(vout) = -1.4213e-03\nDoing analysis\n"
+    values = model.printed(log, ["v(in)", "i(vout)"])
+    assert values == {"v(in)": pytest.approx(1.233122), "i(vout)": pytest.approx(-1.4213e-3)}
+
+
+def test_printed_refuses_missing_repeated_or_garbled_values():
+    with pytest.raises(ModelError):
+        model.printed("v(in) = 1.2\n", ["v(in)", "i(vout)"])
+    with pytest.raises(ModelError):
+        model.printed("v(in) = 1.2\nv(in) = 1.3\n", ["v(in)"])
+    with pytest.raises(ModelError):
+        model.printed("v(in) = 1.2x\n", ["v(in)"])
+
+
+def test_rms_spread_known_answer():
+    assert model.rms_spread([1.0, 2.0, 3.0, 4.0]) == pytest.approx(math.sqrt(1.25))
+    assert model.rms_spread([5.0, 5.0, 5.0]) == 0.0
+    # doubled spread, doubled figure
+    assert model.rms_spread([2.0, 4.0, 6.0, 8.0]) == pytest.approx(2 * math.sqrt(1.25))
+
+
+def test_rms_spread_refuses_too_few_or_garbled_times():
+    with pytest.raises(ModelError):
+        model.rms_spread([1.0])
+    with pytest.raises(ModelError):
+        model.rms_spread([1.0, np.nan])
+
+
+def test_agreement_in_both_orders():
+    assert model.agreement_pct(0.26, 0.25) == pytest.approx(4.0)
+    assert model.agreement_pct(0.24, 0.25) == pytest.approx(4.0)
+    assert model.agreement_pct(0.25, 0.26) == pytest.approx(100 / 26)
+    assert model.agreement_pct(0.5, 0.25) == pytest.approx(100.0)
+
+
+def test_agreement_refuses_a_ratio_that_is_not_positive():
+    with pytest.raises(ModelError):
+        model.agreement_pct(0.0, 0.25)
+    with pytest.raises(ModelError):
+        model.agreement_pct(0.25, -0.25)
+
+
+def hit_wave(levels, step=1e-9):
+    return np.arange(len(levels)) * step, np.array(levels, dtype=float)
+
+
+def test_first_firing_after_a_time_and_the_early_ones():
+    time, hit = hit_wave([0, VDD, 0, 0, 0, VDD, VDD, 0, VDD])
+    first, early = model.first_firing(time, hit, VDD, 3e-9)
+    assert first == pytest.approx(4.7e-9)
+    assert early == 1
+    first, early = model.first_firing(time, hit, VDD, 0.0)
+    assert first == pytest.approx(0.7e-9)
+    assert early == 0
+
+
+def test_first_firing_counts_a_high_start():
+    time, hit = hit_wave([VDD, VDD, 0, 0, VDD])
+    first, early = model.first_firing(time, hit, VDD, 1e-9)
+    assert first == pytest.approx(3.7e-9)
+    assert early == 1
+
+
+def test_first_firing_refuses_a_record_without_one():
+    time, hit = hit_wave([0, VDD, 0, 0, 0])
+    with pytest.raises(ModelError):
+        model.first_firing(time, hit, VDD, 2e-9)
+
+
+def test_threshold_code_is_the_lowest_at_or_above_the_level():
+    # baseline 40.5 mV under vbl at code 32, 1 p.e. is 1 mV
+    code, pe = model.threshold_code(0.7, 0.6595, 1e-3, 1e-3, 32)
+    assert code == 52 and pe == pytest.approx(60.5)
+    code, pe = model.threshold_code(0.7, 0.6595, 2e-3, 1e-3, 32)
+    assert code == 42 and pe == pytest.approx(60.5)
+    code, pe = model.threshold_code(0.7, 0.6595, 1.7e-3, 1e-3, 32)
+    assert code == 44 and pe == pytest.approx(60.9)
+    code, pe = model.threshold_code(0.7, 0.6595, 1e-3, 0.5e-3, 32)
+    assert code == 22 and pe == pytest.approx(61.0)
+
+
+def test_threshold_code_refuses_an_unreachable_level():
+    with pytest.raises(ModelError):
+        model.threshold_code(0.7, 0.69, 1e-4, 1e-3, 32)
+    with pytest.raises(ModelError):
+        model.threshold_code(0.7, 0.68, -1e-3, 1e-3, 32)
+
+
+def test_smooth_mip_charge_and_shape():
+    current = model.smooth_mip(50e-9, duration=2e-6)
+    charge = current.sum() * trains.BIN
+    assert charge == pytest.approx(trains.MIP_CELLS * trains.CELL_CHARGE, rel=1e-9)
+    assert np.all(current[:int(50e-9 / trains.BIN)] == 0)
+    peak = trains.MIP_CELLS * trains.CELL_CHARGE / trains.MIP_DECAY
+    assert current.max() == pytest.approx(peak, rel=0.01)
+
+
+def test_dark_train_is_fixed_by_its_seed_and_starts_at_the_dark_level():
+    first = model.dark_train("a", 7001, mip_start=150e-9)
+    again = model.dark_train("b", 7001, mip_start=150e-9)
+    other = model.dark_train("c", 7002)
+    assert np.array_equal(first.current, again.current)
+    assert not np.array_equal(first.current[:1000], other.current[:1000])
+    assert first.start_current == pytest.approx(trains.DARK_RATE * trains.CELL_CHARGE, rel=0.05)
+
+
+def test_model_cards_name_every_parameter():
+    parameters = {name: 1.0 for name in model.ALL_PARAMETERS}
+    cards = model.model_cards(parameters, 3, 0, 17, VDD)
+    assert "code=3 enable=0" in cards
+    assert "ct_dac_va i_lsb=1 i_pedestal=1 code=17" in cards
+    for name in model.ALL_PARAMETERS:
+        assert f" {name}=" in cards, name
+    del parameters["tau_off"]
+    with pytest.raises(KeyError):
+        model.model_cards(parameters, 3, 0, 17, VDD)

@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trains logic sizing layout model test demo pending results crossings clean
+.PHONY: all trains logic sizing layout model model-trains model-false model-scan test demo pending results crossings clean
 
 all: trains logic sizing layout model
 
@@ -30,6 +30,16 @@ model: build/model/coast_tick.osdi
 build/model/coast_tick.osdi: model/coast_tick.va
 	mkdir -p build/model
 	openvaf $< -o $@
+
+# outside CI: long records on the model, with the parameters of a model bench run at tt
+MODEL_PARAMETERS ?= build/signoff/channel.sim.model/spec/model/tt/model_parameters.json
+
+model-trains model-false: model-%: model trains
+	$(PYTHON) -m ct.records $* --parameters $(MODEL_PARAMETERS)
+
+model-scan: model trains
+	$(PYTHON) -m ct.records scan --parameters $(MODEL_PARAMETERS)
+	$(PYTHON) doc/threshold_scan.py build/records/scan.json doc/threshold_scan.png
 
 pending:
 	@echo "signoff/pending (open items):"

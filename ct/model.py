@@ -300,7 +300,7 @@ wrdata {name}.txt {VO}
 .endc""")
 
     def model_run(self, name, parameters, train_file, train, dly, en, code, duration=RECORD):
-        cards = model_cards(parameters, dly, en, code, self.vdd)
+        cards = model_cards(parameters, self.vdd)
         return self.deck(name, f"""{cards}
 .include {WIRING}
 .include {ROOT}/benches/sipm.spice
@@ -308,7 +308,7 @@ wrdata {name}.txt {VO}
 vcathode cathode 0 30
 xsipm cathode in cell ct_sipm
 xtrain cathode cell ct_train_{train}
-xmodel in hit 0 coast_tick_model
+xmodel in hit 0 coast_tick_model dly={dly} en={en} thr={code}
 .control
 pre_osdi {OSDI}
 set wr_singlescale
@@ -322,7 +322,7 @@ wrdata {name}.txt {MODEL_VO} {MODEL_HIT}
 DISC_OVERDRIVES = (2e-3, 10e-3)
 
 
-def model_cards(p, dly, en, code, vdd):
+def model_cards(p, vdd):
     def card(name, module, keys, extra=""):
         values = " ".join(f"{key}={p[key]:.9g}" for key in keys)
         return f".model {name} {module} {values}{extra}"
@@ -333,9 +333,9 @@ def model_cards(p, dly, en, code, vdd):
         ".model ct_dled_model ct_dled_va " + " ".join(
             f"{key}={p[key]:.9g}" for key in ("beta", "v_t", "k_direct", "k_delayed", "i_offset")) + "\n+ " + " ".join(
             f"{key}={p[key]:.9g}" for key in fit.DLED_NAMES if key != "k_direct")
-        + f"\n+ v_smooth={SMOOTH} code={dly} enable={en}",
+        + f"\n+ v_smooth={SMOOTH}",
         card("ct_tia_model", "ct_tia_va", ["v_sum", "r_sum", "r_t", "f_t", "q_t", "v_out", "v_bl"]),
-        card("ct_dac_model", "ct_dac_va", ["i_lsb", "i_pedestal"], f" code={code}"),
+        card("ct_dac_model", "ct_dac_va", ["i_lsb", "i_pedestal"]),
         card("ct_disc_model", "ct_disc_va", ["v_trip", "v_hyst", "v_width", "tau", "t_hold"],
              f" vdd={vdd}"),
     ])

@@ -64,8 +64,8 @@ module ct_dled_va(iin, sum, vss);
   parameter real c_tap2 = 2e-12 from (0:inf);
   parameter real c_tap3 = 3e-12 from (0:inf);
   parameter real tau_off = 2e-6 from (0:inf);
-  parameter integer code = 2 from [0:3];
-  parameter integer enable = 1 from [0:1];
+  (* type="instance" *) parameter integer code = 2 from [0:3];
+  (* type="instance" *) parameter integer enable = 1 from [0:1];
 
   // inverting mirror (two equal poles) and the common output pole
   parameter real tau_mirror = 0.2e-9 from (0:inf);
@@ -152,7 +152,7 @@ module ct_dac_va(sum, vss);
   inout sum, vss;
   electrical sum, vss;
 
-  parameter integer code = 0 from [0:63];
+  (* type="instance" *) parameter integer code = 0 from [0:63];
   parameter real i_lsb = 1e-6;
   parameter real i_pedestal = 1e-5;
 

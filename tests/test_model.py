@@ -118,11 +118,11 @@ def test_dark_train_is_fixed_by_its_seed_and_starts_at_the_dark_level():
 
 def test_model_cards_name_every_parameter():
     parameters = {name: 1.0 for name in model.ALL_PARAMETERS}
-    cards = model.model_cards(parameters, 3, 0, 17, VDD)
-    assert "code=3 enable=0" in cards
-    assert "ct_dac_va i_lsb=1 i_pedestal=1 code=17" in cards
+    cards = model.model_cards(parameters, VDD)
+    assert "ct_dac_va i_lsb=1 i_pedestal=1\n" in cards
+    assert "vdd=1.8" in cards
     for name in model.ALL_PARAMETERS:
         assert f" {name}=" in cards, name
     del parameters["tau_off"]
     with pytest.raises(KeyError):
-        model.model_cards(parameters, 3, 0, 17, VDD)
+        model.model_cards(parameters, VDD)

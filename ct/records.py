@@ -16,7 +16,7 @@ MIPS = 5
 MIP_FIRST = 50e-9
 MIP_SPACING = 100e-9
 TRAIN_DURATION = 600e-9
-TRAIN_SEEDS = tuple(range(8101, 8111))
+TRAIN_SEEDS = tuple(range(8101, 8141))
 ON_TIME = 5e-9
 
 # false firing against threshold, default delay

@@ -21,12 +21,12 @@ ON_TIME = 5e-9
 
 # false firing against threshold, default delay
 FALSE_LEVELS = (10, 20, 30, 40, 50, 60, 70)
-FALSE_SEEDS = tuple(range(8201, 8205))
-FALSE_DURATION = 10e-6
+FALSE_SEEDS = tuple(range(8201, 8209))
+FALSE_DURATION = 25e-6
 
-# threshold scan, every second DAC code at each delay code
-SCAN_CODES = tuple(range(0, 64, 2))
-SCAN_SEEDS = (8301, 8302)
+# threshold scan, every DAC code at each delay code
+SCAN_CODES = tuple(range(64))
+SCAN_SEEDS = (8301, 8302, 8303, 8304)
 SCAN_DURATION = 2e-6
 
 # Output is interpolated onto this grid, so the long records stay small; a firing lasts 30 ns.

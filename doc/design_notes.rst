@@ -594,6 +594,49 @@ with the schematic DLED (``signoff sim signoff/channel.toml twomip --corner ss_c
 drawn DLED core the same bench gives two firings at every corner (threshold 86 p.e. at ss_cold),
 so the margin there is small.
 
+Behavioural model fits
+----------------------
+
+The model's parameters are fitted to block runs at each corner (see the model's own document). The
+first forms left errors that are recorded here, with the runs at tt
+(``signoff sim signoff/channel.toml model --corner tt``).
+
+The input impedance was first fitted as the loop's r + s l in parallel with the node capacitance of
+``in``. The fit missed by 27 % rms, because the impedance peaks at only 125 Ohm near 700 MHz and
+grows a real part well below it. The common gate's own transconductance (6.3 mS) is in parallel
+with the loop and damps that resonance. With it as a fourth element the fit is within 4.5 % rms
+from 1 MHz to 1.5 GHz. The conveyor's current transfer was then taken with the node capacitance
+divided out, which overcorrected it into a phase lead above 500 MHz. The model now passes the whole
+input current through the output's second-order low pass, and that fit is within 1.3 % to 700 MHz.
+
+The DLED network with one pole in the inverting mirror fitted its five transfers to 0.0070 A/A rms,
+with 0.034 of error at 420 MHz on the direct copy and 0.083 at code 0, where the response is the
+small difference of two close pulses. Two equal poles in the mirror (its gate ``pd`` and its output
+cascode) bring the fit to 0.0035 A/A rms and code 0 to 0.044 at most. A separate resistor for the
+direct gate changed nothing, but is kept, since the two gates are drawn apart.
+
+The disabled path was first a resistor and capacitor like the taps. Its 500 kOhm does not load the
+gate, so the port data fix only its time constant, and the fit drove the resistor to 1e15 Ohm and
+the capacitor to 2e-21 F. Currents that small lie far below the simulator's absolute tolerance, so a
+wrong node voltage there would still count as converged. The disabled path is now a lag of tau_off
+(2.4 us at tt) driven by the gate.
+
+The first second-order fit returned the natural frequency in rad/s where the model reads hertz, so
+the conveyor's output pole came out at 11 GHz. A test with a known pole now holds the unit.
+
+The planted fault was first the delayed copy xml drawn 8 um wide in place of 10 um. The model
+follows that slip (k_delayed 0.40, agreement 5.4 % at tt) and the cancellation ratio only moved
+from 0.25 to 0.29 at tt, so no row measured a failure. The model bench stopped at its threshold
+search, because the residual kept the baseline above ``vbl`` at every DAC code, and signoff counts a
+bench that stops as no catch. The fault is now the code-3 tap capacitor drawn 73 um square in place
+of 37 um. The cancel bench read 0.490 at tt and 0.629 at ss_cold with it (``signoff sim
+signoff/channel.toml cancel --corner NAME --samples 0`` on a patched copy), and the model followed
+with 0.503 against the transistors' 0.490 at tt.
+
+The stretch row toa_jitter reads 117 to 223 ps on the model against 30 ps. At tt the model's dark
+baseline at code 2 has an rms of 10.7 mV (13.0 p.e.), and the 60 p.e. crossing of a MIP's rising
+edge moves by that rms over the edge's slope there. No circuit change was tried for this row.
+
 Attempts on the rows still open
 -------------------------------
 

@@ -22,10 +22,12 @@ def main(argv):
     figure, axis = plt.subplots(figsize=(6.0, 3.2))
     for dly, points in sorted(summary["result"].items()):
         threshold = [point["thr_pe"] for point in points]
+        # no firing at all is drawn on the floor of the axis
         rate = [max(point["rate_mhz"], 0.05) for point in points]
         axis.semilogy(threshold, rate, marker=".", label=f"delay code {dly}")
     axis.set_xlabel("threshold above the mean baseline (p.e.)")
     axis.set_ylabel("firing rate (MHz)")
+    axis.set_xlim(-80, 120)
     axis.set_ylim(0.05, 100)
     axis.set_title(f"model, {summary['corner']}, dark only, {summary['date']}", fontsize=9)
     axis.legend(fontsize=7)

@@ -78,19 +78,20 @@ thread while every core was busy.
 
 On a fresh machine with the tools below, from a clone of this repository:
 
-    make          # trains, the logic's netlist, the gm/ID tables, the drawn core's GDS
+    make          # trains, the logic's netlist, the gm/ID tables, the drawn core's GDS, the model
     make test     # pytest, then signoff run on every configuration in signoff/
 
 `make demo` runs the timing bench at the typical corner and prints what the channel detected.
 `make crossings` runs the crossings outside CI, and `make results` writes the results table from the
-last whole sign-off run.
+last whole sign-off run. `make model-trains`, `make model-false` and `make model-scan` run the
+model's long records (`doc/model.rst`).
 
 ## Tools
 
-The project needs ngspice (45), Yosys with read_slang, the sky130A kit under `$PDK_ROOT`, Python 3.11
-with NumPy, pytest and gdstk, and `signoff`, the sign-off command installed on the machine. `signoff run`
-judges every row of `signoff/channel.toml` at its corners and ends with one line: only a last line of
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`,
+The project needs ngspice (45), Yosys with read_slang, OpenVAF, the sky130A kit under `$PDK_ROOT`,
+Python 3.11 with NumPy, pytest and gdstk (matplotlib for the plots), and `signoff`, the sign-off
+command installed on the machine. `signoff run` judges every row of `signoff/channel.toml` at its
+corners and ends with one line: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`,
 which CI prints.
 
 ## Layout of the repository
@@ -101,10 +102,11 @@ which CI prints.
 | top/ | the channel, included by every deck |
 | rtl/ | ct_ctrl in SystemVerilog and the script that synthesises it to a SPICE netlist |
 | layout/ | the gdstk script that draws ct_dled (`make layout`) and the script of its picture |
+| model/ | the Verilog-A model of the channel and the subcircuit that wires its blocks (`make model`) |
 | benches/ | ngspice decks, the bench SiPM and the pin drivers |
-| ct/ | trains, measurements, the timing bench command and the results tables (Python) |
+| ct/ | trains, measurements, the timing and model bench commands, the model's long records and the results tables (Python) |
 | sizing/ | gm/ID and delay tables from ngspice (`make sizing`) and the scripts that size from them, run from that folder |
 | signoff/ | the configurations (the channel, and the drawn core on its own), the copies of the locked limits, and the open items |
 | crossings/ | the configuration of the crossings run outside CI (`make crossings`) |
 | tests/ | pytest cases and their inputs |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet, design review, design notes, the model and its long records |

@@ -594,6 +594,22 @@ with the schematic DLED (``signoff sim signoff/channel.toml twomip --corner ss_c
 drawn DLED core the same bench gives two firings at every corner (threshold 86 p.e. at ss_cold),
 so the margin there is small.
 
+Floorplan of ct_ctrl below the grid pitch
+-----------------------------------------
+
+Sized by CORE_UTILIZATION = 40 in the stock flow, the core of ct_ctrl was 19 um wide, and pdngen
+stopped at the floorplan (PDN-0185) because the kit grid's met4 straps have a pitch of 27.14 um
+from an offset of 13.57 um. ``flow/config.mk`` now fixes a 50 um die with a 40 um core.
+
+Planted thermometer fault that did not build
+--------------------------------------------
+
+The first planted logic fault wrote the thermometer as ``coarse >= n``. That holds t0 high at every
+code, so tb0 is a constant and ``rtl/netlist.py`` stops on a cell pin tied to it. A fault run that
+rebuilds the netlist would then crash rather than fail logic_bench. The planted fault now decodes
+the thermometer from thr4..thr2, which synthesises to 28 cells and fails 2056 checks in each of the
+RTL and netlist runs.
+
 Attempts on the rows still open
 -------------------------------
 

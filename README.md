@@ -99,12 +99,13 @@ which CI prints.
 |---|---|
 | cells/ | one hand-written subcircuit a block |
 | top/ | the channel, included by every deck |
-| rtl/ | ct_ctrl in SystemVerilog and the script that synthesises it to a SPICE netlist |
+| rtl/ | ct_ctrl in SystemVerilog, its testbench, and the script that synthesises it to a SPICE netlist |
+| flow/ | the script that takes ct_ctrl through OpenROAD-flow-scripts and times it, with its config.mk and SDC |
 | layout/ | the gdstk script that draws ct_dled (`make layout`) and the script of its picture |
 | benches/ | ngspice decks, the bench SiPM and the pin drivers |
-| ct/ | trains, measurements, the timing bench command and the results tables (Python) |
+| ct/ | trains, measurements, the timing and logic bench commands and the results tables (Python) |
 | sizing/ | gm/ID and delay tables from ngspice (`make sizing`) and the scripts that size from them, run from that folder |
 | signoff/ | the configurations (the channel, and the drawn core on its own), the copies of the locked limits, and the open items |
 | crossings/ | the configuration of the crossings run outside CI (`make crossings`) |
 | tests/ | pytest cases and their inputs |
-| doc/ | datasheet, design review, design notes |
+| doc/ | datasheet, logic, design review, design notes |

@@ -13,10 +13,23 @@ discriminator (ct_disc) fires ``hit`` when ``vo`` rises through ``vbl``. Its one
 (about 36 mV) is removed 29 to 35 ns after each firing. ct_ctrl decodes the pins into the selects,
 and ct_bias makes every bias from the 20 uA bench current.
 
+.. code-block:: text
+
+              ibias 20 uA                            dly0 dly1 dly_en thr0..thr5
+                   |                                              |
+               ct_bias (vbn vbp vri vbl)                      ct_ctrl (sky130_fd_sc_hd)
+                                                                  | taps, bypass, DAC selects
+    SiPM   in  +-------------+ iout +---------------------------+ sum +--------+ vo  +---------+
+    anode ---->| ct_conveyor |----->| ct_dled                   |---->| ct_tia |---->| ct_disc |--> hit
+               | regulated   |      | NMOS mirror pair, k = 1/2 |  ^  | Rf, Cf | vbl | timed   |
+               | PMOS CG     |      | direct copy sinks         |  |  +--------+---->| hyst.   |
+               +-------------+      | delayed copy: RC on the   |  |                 +---------+
+                                    | gate, 1:1 PMOS mirror     |  +-- ct_dac (6 bits into sum)
+                                    +---------------------------+
+
 ct_dled is drawn (``layout/core.py``), and every figure of a bench that holds it comes from its
-extracted netlist with the other blocks as schematics with estimated wire loads. The operating
-figures come from the whole run ``signoff run signoff/channel.toml`` of 21 December 2026 on commit
-9b2933e, and the results table names its own run.
+extracted netlist with the other blocks as schematics with estimated wire loads. The logic is
+simulated as the transistors of its synthesised kit cells in every channel bench.
 
 Pins
 ----
@@ -26,28 +39,59 @@ Pins
 
    * - Pin
      - Direction
+     - Level
      - Function
    * - in
      - input
-     - SiPM anode, current into the pin; held at about 1.24 V
+     - about 1.24 V, current into the pin
+     - SiPM anode
    * - hit
      - output
-     - discriminator output, CMOS
+     - CMOS, vss to vdd
+     - discriminator output, rising on a firing; loaded by one kit buffer (buf_2) and 20 fF in the benches
    * - dly0, dly1
      - input
+     - CMOS
      - delay code, dly1 the MSB; code 2 is the default
    * - dly_en
      - input
+     - CMOS
      - high: delay path enabled; low: the delayed copy carries only the mean (2.2 us)
    * - thr0 to thr5
      - input
+     - CMOS
      - threshold code, thr5 the MSB; about 1 uA at ``sum`` a step
    * - ibias
      - input
-     - 20 uA bias current from the bench
+     - 20 uA into the pin
+     - the only bias; every other bias is mirrored from it
    * - vdd, vss
      - supply
      - 1.71 to 1.89 V
+     - one supply for the analog blocks and the logic
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply vdd
+     - 1.71 to 1.89 V
+   * - Temperature
+     - -30 to 85 C
+   * - Process
+     - ss, tt and ff, with the passives high at ss and low at ff
+   * - Sensor
+     - the bench SiPM (40,000 cells, Cd 14.6 fF, Cq 1 fF, Cgrid 36 pF, Rq 500 kOhm, Rd 1 kOhm), gain 1.5e5
+   * - Dark rate
+     - up to 55 GHz (1.3 mA mean into ``in``)
+   * - Signal
+     - a MIP of 6000 p.e. with a 40 ns decay
+   * - Code pins
+     - static during a record, driven through 1 kOhm in the benches
 
 Operating figures at the typical corner
 ---------------------------------------
@@ -106,6 +150,12 @@ The 55 GHz dark train at delay code 3 and with the delay path disabled (cancel b
 
 One MIP at 150 ns in the dark train at delay code 2 with the threshold at 60.6 p.e. (timing bench,
 tt).
+
+.. image:: delay_corners.png
+
+The delay of the delayed copy behind the direct one at each code, each copy at 50 % of its own peak,
+at the four sign-off corners (delay bench, extracted ct_dled). The dotted lines are the
+specification's 0.25 ns for code 0 and 0.45 ns for code 3.
 
 .. image:: core_layout.png
 

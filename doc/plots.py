@@ -67,6 +67,33 @@ def mip_plot(spec, out):
     figure.savefig(out / "mip.png", dpi=100)
 
 
+def printed(path):
+    figures = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition(" = ")
+        if value:
+            figures[name.strip()] = float(value)
+    return figures
+
+
+def delay_corners_plot(spec, out):
+    corners = ("ff_cold", "tt", "ss_hot", "ss_cold")
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in corners:
+        figures = printed(spec / "delay" / corner / "post.log")
+        delays = [figures[f"d{code}_ns"] for code in range(4)]
+        axis.plot(range(4), delays, "o-", label=corner)
+    axis.axhline(0.25, color="grey", linestyle=":", linewidth=0.8)
+    axis.axhline(0.45, color="grey", linestyle=":", linewidth=0.8)
+    axis.set_xticks(range(4))
+    axis.set_xlabel("delay code")
+    axis.set_ylabel("delay (ns)")
+    axis.set_title("delayed copy behind the direct one, extracted ct_dled")
+    axis.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out / "delay_corners.png", dpi=100)
+
+
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "channel"
     spec = run / "spec"
@@ -74,6 +101,7 @@ def main():
     delay_plot(spec, out)
     cancel_plot(spec, out)
     mip_plot(spec, out)
+    delay_corners_plot(spec, out)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-* ct_ctrl as synthesised, with x7 an or2 where a nor2 belongs: tb0 and t0 are wrong at every code
+* ct_ctrl as rtl/netlist.py writes it, with x7 an or2 where a nor2 belongs: tb0 and t0 are wrong at every code
 .subckt ct_ctrl dly0 dly1 dly_en thr0 thr1 thr2 thr3 thr4 thr5 tap1 tap2 tap3 byp bypb t0 t1 t2 t3 t4 t5 t6 tb0 tb1 tb2 tb3 tb4 tb5 tb6 b0 b1 b2 bb0 bb1 bb2 vdd vss
 x0 thr5 vss vss vdd vdd tb3 sky130_fd_sc_hd__inv_1
 x1 thr1 vss vss vdd vdd bb1 sky130_fd_sc_hd__inv_1

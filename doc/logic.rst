@@ -116,7 +116,8 @@ bracket the specification's 1.71 to 1.89 V and -30 to 85 C.
 The codes are static between configuration writes, so a virtual clock (``config``, 10 ns) only
 bounds how fast a new code settles. Every input has an input delay of 3 ns against it and every
 output an output delay of 3 ns, which leaves 4 ns for the decoder. Inputs are driven by an inv_2
-and every output carries 0.1 pF, about the gate of the tap3 switch in ct_dled. The floorplan is a
+and every output carries 0.1 pF, more than the gate of the widest switch that an output drives
+(tap3 and byp in ct_dled). The floorplan is a
 fixed 50 um die with a 40 um core, and HOLD_SLACK_MARGIN is 0.1 ns.
 
 After the flow, ``flow/report.tcl`` reads ``6_final.odb`` with its extracted ``6_final.spef``

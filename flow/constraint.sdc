@@ -12,6 +12,6 @@ create_clock -name config -period $period
 set_input_delay $budget -clock config [all_inputs]
 set_output_delay $budget -clock config [all_outputs]
 
-# the widest load is the gate of the tap3 switch in ct_dled, about 0.1 pF
+# 0.1 pF is above the gate of the widest switch that an output drives (tap3 and byp in ct_dled)
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_2 -pin Y [all_inputs]
 set_load 0.1 [all_outputs]

@@ -134,7 +134,7 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/channel.toml ctrl_bench`` and ``signoff sim
-signoff/channel.toml ctrl_flow`` of 21 December 2026 on commit f06fa3d, with NUM_CORES = 2. The
+signoff/channel.toml ctrl_flow`` of 21 December 2026 on commit f87785b, with NUM_CORES = 2. The
 flow took about one minute.
 
 .. list-table::
@@ -192,7 +192,7 @@ Each fault is a patch in ``tests/faults`` that signoff applies to a copy of the 
      - the input and output delays left out of ``flow/constraint.sdc``, so that nothing is timed
      - logic_slack
 
-In copies of the project at commit f06fa3d with each patch applied, ``signoff sim
+In copies of the project at commit f87785b with each patch applied, ``signoff sim
 signoff/channel.toml ctrl_bench`` gave 4112 failures (2056 in each run) and logic_bench missed,
 and ``signoff sim signoff/channel.toml ctrl_flow`` stopped with "no endpoint is timed", so
 logic_slack had no value.

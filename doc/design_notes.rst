@@ -91,7 +91,7 @@ sets no breakpoints, with the step capped at the 20 ps bin. On the MIP record at
 with the logic's transistors takes 47 s on one thread.
 
 Delayed copy leading at code 0
-------------------------------
+-------------------------------
 
 The direct gate's stand-in for the inverting mirror's lag was a 0.35 pF MIM behind the same
 transmission gate and resistor as the delayed gate. At ss_cold the delay bench read -0.084 ns at
@@ -152,7 +152,7 @@ code-0 baseline to -196 mV at ff, 85 C, 1.89 V with high resistors and capacitor
 kept code 0 at 0.277 ns at ff, 85 C, 1.71 V. That crossing stays listed in signoff/pending.
 
 Delay taps set by the noise row
-------------------------------
+-------------------------------
 
 The noise row divides the output noise by the peak of the code-2 transfer, and that peak grows
 with the code-2 delay, because the cancelled response keeps more of each pulse. With the

@@ -30,7 +30,7 @@ ALLOWED = (
 ).split()
 # an output that equals an input (b0 = thr0) still needs a gate of its own
 BUFFER = ("buf_1", "A", "X")
-# area mapping: the default delay script gives the same 34 cells but 126 transistors against 110
+# area mapping: the default delay script gives 28 cells but 98 transistors against 96
 ABC_SCRIPT = "+strash;dch,-f;map,-a;topo"
 WIRE = "1f"
 

@@ -91,7 +91,7 @@ sets no breakpoints, with the step capped at the 20 ps bin. On the MIP record at
 with the logic's transistors takes 47 s on one thread.
 
 Delayed copy leading at code 0
-------------------------------
+-------------------------------
 
 The direct gate's stand-in for the inverting mirror's lag was a 0.35 pF MIM behind the same
 transmission gate and resistor as the delayed gate. At ss_cold the delay bench read -0.084 ns at
@@ -152,7 +152,7 @@ code-0 baseline to -196 mV at ff, 85 C, 1.89 V with high resistors and capacitor
 kept code 0 at 0.277 ns at ff, 85 C, 1.71 V. That crossing stays listed in signoff/pending.
 
 Delay taps set by the noise row
-------------------------------
+-------------------------------
 
 The noise row divides the output noise by the peak of the code-2 transfer, and that peak grows
 with the code-2 delay, because the cancelled response keeps more of each pulse. With the
@@ -636,6 +636,22 @@ with 0.503 against the transistors' 0.490 at tt.
 The stretch row toa_jitter reads 117 to 223 ps on the model against 30 ps. At tt the model's dark
 baseline at code 2 has an rms of 10.7 mV (13.0 p.e.), and the 60 p.e. crossing of a MIP's rising
 edge moves by that rms over the edge's slope there. No circuit change was tried for this row.
+
+Floorplan of ct_ctrl below the grid pitch
+-----------------------------------------
+
+Sized by CORE_UTILIZATION = 40 in the stock flow, the core of ct_ctrl was 19 um wide, and pdngen
+stopped at the floorplan (PDN-0185) because the kit grid's met4 straps have a pitch of 27.14 um
+from an offset of 13.57 um. ``flow/config.mk`` now fixes a 50 um die with a 40 um core.
+
+Planted thermometer fault that did not build
+--------------------------------------------
+
+The first planted logic fault wrote the thermometer as ``coarse >= n``. That holds t0 high at every
+code, so tb0 is a constant and ``rtl/netlist.py`` stops on a cell pin tied to it. A fault run that
+rebuilds the netlist would then crash rather than fail logic_bench. The planted fault now decodes
+the thermometer from thr4..thr2, which synthesises to 28 cells and fails 2056 checks in each of the
+RTL and netlist runs.
 
 Attempts on the rows still open
 -------------------------------

@@ -91,8 +91,8 @@ model's long records (`doc/model.rst`).
 The project needs ngspice (45), Yosys with read_slang, OpenVAF, the sky130A kit under `$PDK_ROOT`,
 Python 3.11 with NumPy, pytest and gdstk (matplotlib for the plots), and `signoff`, the sign-off
 command installed on the machine. `signoff run` judges every row of `signoff/channel.toml` at its
-corners and ends with one line: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`,
-which CI prints.
+corners and ends with one line: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that every failing item stands in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 
@@ -100,13 +100,14 @@ which CI prints.
 |---|---|
 | cells/ | one hand-written subcircuit a block |
 | top/ | the channel, included by every deck |
-| rtl/ | ct_ctrl in SystemVerilog and the script that synthesises it to a SPICE netlist |
+| rtl/ | ct_ctrl in SystemVerilog, its testbench, and the script that synthesises it to a SPICE netlist |
+| flow/ | the script that takes ct_ctrl through OpenROAD-flow-scripts and times it, with its config.mk and SDC |
 | layout/ | the gdstk script that draws ct_dled (`make layout`) and the script of its picture |
 | model/ | the Verilog-A model of the channel and the subcircuit that wires its blocks (`make model`) |
 | benches/ | ngspice decks, the bench SiPM and the pin drivers |
-| ct/ | trains, measurements, the timing and model bench commands, the model's long records and the results tables (Python) |
+| ct/ | trains, measurements, the timing, model and logic bench commands, the model's long records and the results tables (Python) |
 | sizing/ | gm/ID and delay tables from ngspice (`make sizing`) and the scripts that size from them, run from that folder |
 | signoff/ | the configurations (the channel, and the drawn core on its own), the copies of the locked limits, and the open items |
 | crossings/ | the configuration of the crossings run outside CI (`make crossings`) |
 | tests/ | pytest cases and their inputs |
-| doc/ | datasheet, design review, design notes, the model and its long records |
+| doc/ | datasheet, logic, the model and its long records, design review, design notes |

@@ -2,7 +2,6 @@ import argparse
 import json
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -324,20 +323,19 @@ DISC_OVERDRIVES = (2e-3, 10e-3)
 
 def model_cards(p, vdd):
     def card(name, module, keys, extra=""):
-        values = " ".join(f"{key}={p[key]:.9g}" for key in keys)
-        return f".model {name} {module} {values}{extra}"
+        values = [f"{key}={p[key]:.9g}" for key in keys]
+        lines = [" ".join(values[start:start + 6]) for start in range(0, len(values), 6)]
+        return f".model {name} {module} " + "\n+ ".join(lines) + extra
 
+    dled = ["beta", "v_t", "k_direct", "k_delayed", "i_offset"]
+    dled += [key for key in fit.DLED_NAMES if key != "k_direct"]
     return "\n".join([
         card("ct_conveyor_model", "ct_conveyor_va",
              ["v_in", "r_in", "l_in", "g_cg", "c_in", "i_bias", "gain", "f_out", "q_out"]),
-        ".model ct_dled_model ct_dled_va " + " ".join(
-            f"{key}={p[key]:.9g}" for key in ("beta", "v_t", "k_direct", "k_delayed", "i_offset")) + "\n+ " + " ".join(
-            f"{key}={p[key]:.9g}" for key in fit.DLED_NAMES if key != "k_direct")
-        + f"\n+ v_smooth={SMOOTH}",
+        card("ct_dled_model", "ct_dled_va", dled, f" v_smooth={SMOOTH}"),
         card("ct_tia_model", "ct_tia_va", ["v_sum", "r_sum", "r_t", "f_t", "q_t", "v_out", "v_bl"]),
         card("ct_dac_model", "ct_dac_va", ["i_lsb", "i_pedestal"]),
-        card("ct_disc_model", "ct_disc_va", ["v_trip", "v_hyst", "v_width", "tau", "t_hold"],
-             f" vdd={vdd}"),
+        card("ct_disc_model", "ct_disc_va", ["v_trip", "v_hyst", "v_width", "tau", "t_hold"], f" vdd={vdd}"),
     ])
 
 
@@ -498,17 +496,6 @@ def jitter(bench, p, code, seeds=JITTER_SEEDS):
         times.append(time - MIP_START)
         early += before
     return np.array(times), early
-
-
-def parameters_file(folder):
-    path = Path(folder) / PARAMETERS
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file; run the model bench first")
-    data = json.loads(path.read_text())
-    missing = [key for key in ALL_PARAMETERS if key not in data.get("parameters", {})]
-    if missing:
-        raise ModelError(f"{path}: missing {', '.join(missing)}")
-    return data
 
 
 ALL_PARAMETERS = ("v_in", "r_in", "l_in", "g_cg", "c_in", "i_bias", "gain", "f_out", "q_out", "beta", "v_t",

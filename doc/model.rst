@@ -116,7 +116,8 @@ the mean shape at 150 ns, its 6000 p.e. as a smooth exponential current of 40 ns
 noise. ``toa_rms_ps`` is the rms spread of the first firing after 150 ns over the 50 records.
 
 ``signoff sim signoff/channel.toml model --corner CORNER`` on 21 December 2026 (commit b08de08,
-ct_dled extracted) gave:
+ct_dled extracted) gave the figures below. The tt run was repeated after the merge at commit 38d858a
+with the same figures.
 
 .. list-table::
    :header-rows: 1

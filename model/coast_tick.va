@@ -1,10 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-// Behavioural model of the coast-tick channel, one module a block. Every state is a node voltage:
-// currents are carried in units of i_unit (1 mA reads as 1 V) so that the simulator's voltage
-// tolerance resolves nanoamperes. Only continuous-time constructs are used, because OpenVAF
-// compiles the event and delay operators but gives wrong results with them.
+// States are node voltages, with currents in units of i_unit (1 mA reads as 1 V), so that the
+// simulator's voltage tolerance resolves nanoamperes. Only continuous-time constructs are used,
+// because OpenVAF compiles the event and delay operators but gives wrong results with them.
 
 `define SMOOTH_STEP(x, width) (0.5 * (1 + tanh((x) / (width))))
 

@@ -81,7 +81,15 @@ def read_verdicts(path):
     return verdicts
 
 
-def read_pending(path):
+def config_name(path):
+    path = Path(path)
+    try:
+        return tomllib.loads(path.read_text()).get("name", path.stem)
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise ResultsError(f"{path}: {error}") from None
+
+
+def read_pending(path, name):
     path = Path(path)
     if not path.is_file():
         raise ResultsError(f"{path}: no such pending list")
@@ -89,7 +97,7 @@ def read_pending(path):
     for line in path.read_text().splitlines():
         key = line.split(maxsplit=1)[0] if line.strip() else ""
         parts = key.split(":")
-        if len(parts) == 3 and parts[1] == "spec":
+        if len(parts) == 3 and parts[0] == name and parts[1] == "spec":
             rows.add(parts[2])
     return rows
 
@@ -225,7 +233,7 @@ def results_rows(config, run_dir, command, commit=None, pending=ROOT / "signoff"
     spec = Path(run_dir) / "spec"
     values = read_values(spec / "values.csv")
     verdicts = read_verdicts(spec / "table.md")
-    open_rows = read_pending(pending)
+    open_rows = read_pending(pending, config_name(config))
     known = {row["name"] for row in rows}
     unknown = sorted(set(values) - known)
     if unknown:

@@ -135,6 +135,35 @@ Noise breaks down at ss_hot into 2.8 uA from the conveyor, 2.4 uA from the devic
 is the DLED's inverting mirror, whose gate and output cascode source follow vdd (3.1 uA at tt), and
 the conveyor, TIA and DAC add 0.9, 0.4 and 0.4 uA. The design notes give the analysis of both.
 
+Behavioural model
+-----------------
+
+A continuous-time Verilog-A model of the channel, compiled by OpenVAF, runs the records that are
+too long for transistors. It holds the conveyor's input impedance and output pole, the two copies'
+gains and gate networks as resistors and capacitors, the inverting mirror's poles, the TIA's
+second-order transimpedance, the DAC with its pedestal, and a tanh discriminator with smooth
+hysteresis and hold. The model bench takes every parameter from transistor runs of the blocks at
+the corner of the run, then plays the cancel bench's dark train on both, and the row
+model_agreement compares the two cancellation ratios. It also gives toa_jitter, the spread of a MIP's
+firing time over 50 dark records, which is a stretch row that gates nothing. The model omits
+headroom, saturation, noise, mismatch and the supply. Its fits, the five-MIP trains, the
+false-firing records and the threshold scans are in the behavioural model document.
+
+.. image:: threshold_scan.png
+
+Firing rate in dark against the threshold over the mean baseline, at each delay code, from the
+model with the parameters of the typical corner (``make model-scan``).
+
+Logic
+-----
+
+ct_ctrl is a combinational decoder of 29 sky130_fd_sc_hd cells, simulated as transistors in every
+channel bench. A self-checking testbench compares the RTL and the synthesised netlist with a
+reference model over all 512 input vectors, and a reset test starts with every input unknown and
+counts unknown outputs once the pins are driven. The kit's OpenROAD flow places and routes it, and
+every input-to-select path is timed against a 10 ns virtual clock at the slow and fast Liberty
+corners with a 5 % derate. The logic document gives the constraints and the figures.
+
 Curves
 ------
 
@@ -163,8 +192,8 @@ The drawn ct_dled (``layout/picture.py``).
 
 The plots are drawn by ``doc/plots.py`` from the run's folder.
 
-Limits
-------
+Limits and what is not shown
+----------------------------
 
 The channel is linear up to about 2 mA of input current above the mean dark current. Above that
 the delayed copy's NMOS cascode leaves saturation, because it shares vdd less the PMOS diode's Vsg
@@ -179,3 +208,12 @@ The benches drive every code pin from an ideal level through 1 kOhm and hold it 
 so no pin edge occurs during a record; the response of the channel to a code change is not
 simulated. No block is self-biased, because every bias derives from ``ibias``, so no start-up case
 applies.
+
+Only ct_dled is drawn. The other blocks are schematics with junction areas and estimated wire
+loads, and the logic in the channel benches is the synthesised netlist, not the flow's routed one.
+Mismatch is simulated at the typical corner only, in the rows that carry samples. Noise comes from
+``.noise`` alone, because the devices are silent in a transient, so the timing records carry the
+sensor's dark and MIP trains but no device noise. The stretch row toa_jitter (30 ps) is missed on
+the model by four to seven times, because the dark baseline of about 13 p.e. rms meets a MIP edge
+of finite slope at the 60 p.e. threshold. The noise and supply-coupling rows stay open with the
+figures in the results table, and the design notes record the three attempts at each.

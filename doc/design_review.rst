@@ -79,7 +79,8 @@ and the case stands in ``signoff/pending``.
        later with its own photon noise.
      - breaks function
      - Hysteresis of 40 to 50 p.e., released below the threshold.
-     - ``timing`` bench at every corner; the model's five-MIP trains are pending.
+     - ``timing`` bench at every corner, and ``make model-trains`` (five MIPs over 40 seeds at each
+       delay code on the model, no extra firing in 160 records).
    * - 10
      - A symmetric hysteresis trips 5 to 10 p.e. above ``vbl``, so a printed 61 p.e. is really
        66 to 71 p.e.

@@ -168,3 +168,11 @@ def test_readme_without_markers_fails():
         results.replace_block("no block here\n", "table")
     with pytest.raises(ResultsError):
         results.replace_block(f"{results.README_END}\n{results.README_START}\n", "table")
+
+
+def test_pending_rows_of_another_configuration_are_left_out(cases):
+    pending = cases / "results" / "pending"
+    assert results.read_pending(pending, "channel") == {"noise"}
+    assert results.read_pending(pending, "crossings") == {"delay_lowest"}
+    with pytest.raises(results.ResultsError):
+        results.read_pending(cases / "results" / "no_pending", "channel")

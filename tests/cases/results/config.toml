@@ -1,4 +1,5 @@
 include = "tests/cases/results/limits.toml"
+name = "channel"
 
 [[spec]]
 name = "disc_hold"

@@ -84,11 +84,12 @@ On a fresh machine with the tools below, from a clone of this repository:
 `make demo` runs the timing bench at the typical corner and prints what the channel detected.
 `make crossings` runs the crossings outside CI, and `make results` writes the results table from the
 last whole sign-off run. `make model-trains`, `make model-false` and `make model-scan` run the
-model's long records (`doc/model.rst`).
+model's long records, whose results the behavioural model document records.
 
 ## Tools
 
-The project needs ngspice (45), Yosys with read_slang, OpenVAF, the sky130A kit under `$PDK_ROOT`,
+The project needs ngspice (45), Yosys with read_slang, OpenVAF, Icarus Verilog (13), OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`,
 Python 3.11 with NumPy, pytest and gdstk (matplotlib for the plots), and `signoff`, the sign-off
 command installed on the machine. `signoff run` judges every row of `signoff/channel.toml` at its
 corners and ends with one line: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means

@@ -653,6 +653,15 @@ rebuilds the netlist would then crash rather than fail logic_bench. The planted 
 the thermometer from thr4..thr2, which synthesises to 28 cells and fails 2056 checks in each of the
 RTL and netlist runs.
 
+Planted flow fault that stopped its bench
+-----------------------------------------
+
+The fault untimed_ports was first written against the row logic_slack. With the I/O delays gone
+the flow script stops with "no endpoint is timed", as it must, but signoff counts a bench that
+stops as no catch, and the whole run of ``.ci/run`` on commit de51e0f failed its faults check on
+it. The fault now runs the flow script as its own test, which passes on a clean copy and must stop
+with that message on the patched one.
+
 Attempts on the rows still open
 -------------------------------
 

@@ -93,7 +93,8 @@ and the case stands in ``signoff/pending``.
      - false pass of logic_slack
      - Every input-to-select path timed against a virtual clock; the flow script fails when no
        endpoint is timed or the slack reads 1e29 or more.
-     - ``ctrl_flow`` bench (``flow/ctrl_flow.py``) and its planted fault ``untimed_ports``.
+     - ``ctrl_flow`` bench (``flow/ctrl_flow.py``) and the planted fault ``untimed_ports``, which
+       must stop the script with "no endpoint is timed".
    * - 12
      - At delay code 0 the p.e. is about 0.27 of the code-2 p.e., so a fixed hysteresis of 40 to
        50 code-2 p.e. is 150 to 180 code-0 p.e. After one MIP, release needs ``vo`` far below the

@@ -184,17 +184,17 @@ Each fault is a patch in ``tests/faults`` that signoff applies to a copy of the 
 
    * - Fault
      - Slip
-     - Row that must fail
+     - Caught by
    * - thermometer_off_by_one
      - the thermometer decoded from thr4..thr2, with the netlist rebuilt (``make logic``)
-     - logic_bench
+     - row logic_bench
    * - untimed_ports
      - the input and output delays left out of ``flow/constraint.sdc``, so that nothing is timed
-     - logic_slack
+     - ``python3 flow/ctrl_flow.py``, which must stop with "no endpoint is timed"
 
-In copies of the project at commit f87785b with each patch applied, ``signoff sim
-signoff/channel.toml ctrl_bench`` gave 4112 failures (2056 in each run) and logic_bench missed,
-and ``signoff sim signoff/channel.toml ctrl_flow`` stopped with "no endpoint is timed", so
-logic_slack had no value.
-The unpatched project meets all four rows (above). signoff's own faults check was started and
-stopped, because it began with a run of the specification's benches on a clean copy.
+signoff counts a bench that stops as no catch, so the second fault runs the flow script as its own
+test, which passes on a clean copy and must fail on the patched one with that message. In the whole
+run ``.ci/run`` on commit de51e0f (21 December 2026), thermometer_off_by_one was caught by
+logic_bench. untimed_ports, then written against the row logic_slack, stopped the bench and was not
+counted. In its present form it was caught by ``signoff run --only faults`` on a configuration that
+holds only that fault and the ctrl_flow bench (21 December 2026).

@@ -166,16 +166,27 @@ def bench_cells(run_dir, bench):
     return names
 
 
+# figures of the project's commands that no transistor run makes
+COMMAND_SOURCES = {
+    "ctrl_bench": "RTL and synthesised netlist in Icarus",
+    "ctrl_flow": "routed layout with extracted parasitics",
+}
+MODEL_ONLY = {"model.toa_rms_ps"}
+
+
 def source(row, entries, run_dir=None):
     bench = row["figure"].split(".")[0]
-    if bench == "model":
-        return "model"
+    if bench in COMMAND_SOURCES:
+        return COMMAND_SOURCES[bench]
     kinds = sorted({entry[3] for entry in entries})
+    transistors = ", ".join(kinds)
     if run_dir is not None and kinds == ["schematic"]:
         drawn = sorted(extracted_cells(run_dir) & bench_cells(run_dir, bench))
         if drawn:
-            return f"schematic, {', '.join(drawn)} extracted"
-    return ", ".join(kinds)
+            transistors = f"schematic, {', '.join(drawn)} extracted"
+    if bench == "model":
+        return "model" if row["figure"] in MODEL_ONLY else f"model against {transistors}"
+    return transistors
 
 
 def typical(entries):

@@ -96,6 +96,9 @@ Operating conditions
 Operating figures at the typical corner
 ---------------------------------------
 
+The figures below come from the whole run of ``.ci/run`` in a clean clone of commit de51e0f on
+21 December 2026, with ct_dled extracted.
+
 .. list-table::
    :header-rows: 1
 
@@ -190,7 +193,8 @@ specification's 0.25 ns for code 0 and 0.45 ns for code 3.
 
 The drawn ct_dled (``layout/picture.py``).
 
-The plots are drawn by ``doc/plots.py`` from the run's folder.
+The plots are drawn by ``doc/plots.py`` from the folder of the same run, and the threshold scan by
+``doc/threshold_scan.py`` from the model's records.
 
 Limits and what is not shown
 ----------------------------

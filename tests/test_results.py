@@ -48,7 +48,7 @@ def test_results_table(cases):
     assert rows["noise"][2:5] == ["not run at tt", "4.18 uA (ss_hot)", "schematic"]
     assert rows["noise"][6] == "missed on the schematic, open in signoff/pending"
     assert rows["delay_lowest"][6] == "met on the schematic"
-    assert rows["model_agreement"][4] == "model"
+    assert rows["model_agreement"][4] == "model against schematic"
     assert rows["disc_offset"][2:4] == ["3.504", "3.5036 (tt, sigma of 10 samples)"]
     assert rows["cancellation_mismatch"][2:4] == ["3 samples, 0.21 to 0.31", "0.31 (tt sample 2)"]
     assert rows["disc_hold"][1:6] == ["at least 25 ns, at most 40 ns", "not measured", "not measured", "", "not run"]
@@ -176,3 +176,14 @@ def test_pending_rows_of_another_configuration_are_left_out(cases):
     assert results.read_pending(pending, "crossings") == {"delay_lowest"}
     with pytest.raises(results.ResultsError):
         results.read_pending(cases / "results" / "no_pending", "channel")
+
+
+def test_sources_of_the_model_and_the_logic():
+    entries = [("tt", 1.0, "", "configured")]
+    assert results.source({"figure": "model.toa_rms_ps"}, [("tt", 150.0, "ps", "schematic")]) == "model"
+    assert results.source({"figure": "model.agree_pct"}, [("tt", 1.0, "%", "schematic")]) == \
+        "model against schematic"
+    assert results.source({"figure": "ctrl_flow.slack_ns"}, entries) == "routed layout with extracted parasitics"
+    assert results.source({"figure": "ctrl_bench.failures"}, entries) == "RTL and synthesised netlist in Icarus"
+    assert results.source({"figure": "delay.d0_ns"}, [("tt", 0.1, "ns", "extracted"),
+                                                       ("ss_hot", 0.2, "ns", "schematic")]) == "extracted, schematic"

@@ -50,7 +50,7 @@ test: all pending
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 demo: all
-	signoff sim signoff/channel.toml timing --corner tt
+	signoff sim signoff/channel.toml timing --corner tt --samples 0
 
 # after signoff run signoff/channel.toml
 results:

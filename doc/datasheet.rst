@@ -96,7 +96,7 @@ Operating conditions
 Operating figures at the typical corner
 ---------------------------------------
 
-The figures below come from the whole run of ``.ci/run`` in a clean clone of commit de51e0f on
+The figures below come from the whole run of ``.ci/run`` in a clean clone of commit 0151334 on
 21 December 2026, with ct_dled extracted.
 
 .. list-table::

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it and saw only the
 requirements and the plan. A second reading of the plan added the last two cases. Each case below
-was worked by hand or by a linear model first. The table keeps the result and names the test or run
-that now covers each case in this repository. "Pending" means the covering part is not built yet
-and the case stands in ``signoff/pending``.
+was worked through step by step or with a linear model first. The table keeps the result and names
+the test or run that now covers each case in this repository. "Pending" means that the covering row
+is not met yet and stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

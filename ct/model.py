@@ -83,11 +83,17 @@ def agreement_pct(model_ratio, transistor_ratio):
     return 100 * abs(model_ratio - transistor_ratio) / transistor_ratio
 
 
-def first_firing(time, hit, vdd, after):
-    """First rising edge of hit at or after `after`, and the count of edges before it."""
+def firing_edges(time, hit, vdd):
+    """Rising edges of hit, with a record that starts high counted as a firing at its start."""
     edges = measure.rising_edges(time, hit, 0.3 * vdd, 0.7 * vdd)
     if hit[0] > 0.7 * vdd:
         edges = np.concatenate([[time[0]], edges])
+    return edges
+
+
+def first_firing(time, hit, vdd, after):
+    """First rising edge of hit at or after `after`, and the count of edges before it."""
+    edges = firing_edges(time, hit, vdd)
     later = edges[edges >= after]
     if not len(later):
         raise ModelError(f"no firing after {after * 1e9:.1f} ns")

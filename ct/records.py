@@ -59,14 +59,7 @@ class Records(model.Bench):
     def firings(self, name, count):
         data = wrdata.read(self.folder / f"{name}.txt")
         time = data[data.scale]
-        result = []
-        for k in range(count):
-            hit = data[f"v(hit{k})"]
-            edges = measure.rising_edges(time, hit, 0.3 * self.vdd, 0.7 * self.vdd)
-            if hit[0] > 0.7 * self.vdd:
-                edges = np.concatenate([[time[0]], edges])
-            result.append(edges)
-        return result
+        return [model.firing_edges(time, data[f"v(hit{k})"], self.vdd) for k in range(count)]
 
 
 def write_train(folder, name, seed, duration, mip_starts=(), mip_seed=None):

@@ -15,6 +15,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from ct import wrdata  # noqa: E402
+from ct.model import printed  # noqa: E402
 
 VO = "v(xchannel.vo)"
 SIZE = (6.0, 3.2)
@@ -67,21 +68,13 @@ def mip_plot(spec, out):
     figure.savefig(out / "mip.png", dpi=100)
 
 
-def printed(path):
-    figures = {}
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition(" = ")
-        if value:
-            figures[name.strip()] = float(value)
-    return figures
-
-
 def delay_corners_plot(spec, out):
     corners = ("ff_cold", "tt", "ss_hot", "ss_cold")
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in corners:
-        figures = printed(spec / "delay" / corner / "post.log")
-        delays = [figures[f"d{code}_ns"] for code in range(4)]
+        names = [f"d{code}_ns" for code in range(4)]
+        figures = printed((spec / "delay" / corner / "post.log").read_text(), names)
+        delays = [figures[name] for name in names]
         axis.plot(range(4), delays, "o-", label=corner)
     axis.axhline(0.25, color="grey", linestyle=":", linewidth=0.8)
     axis.axhline(0.45, color="grey", linestyle=":", linewidth=0.8)

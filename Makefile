@@ -1,28 +1,45 @@
-PYTHON ?= python3
+# python packages live in a virtual environment under build/, first on PATH for every recipe and for
+# the commands that signoff runs, so a system python that refuses pip install is never touched
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+PACKAGES := numpy==2.2.6 pytest==8.3.5 gdstk==0.9.62
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all trains logic sizing layout model model-trains model-false model-scan test demo pending results crossings clean
+.PHONY: all venv trains logic sizing layout model model-trains model-false model-scan test demo pending results crossings clean
 
-all: trains logic sizing layout model
+all: venv trains logic sizing layout model
+
+venv: $(VENV)/ready
+
+$(VENV)/ready:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check $(PACKAGES)
+	touch $@
+
+# only the plots outside CI need matplotlib
+$(VENV)/plots: | $(VENV)/ready
+	$(VENV)/bin/python3 -m pip install --quiet --disable-pip-version-check matplotlib==3.10.3
+	touch $@
 
 trains: build/trains/trains.json
 
-build/trains/trains.json: ct/trains.py
+build/trains/trains.json: ct/trains.py | $(VENV)/ready
 	$(PYTHON) -m ct.trains build/trains
 
 logic: build/ct_ctrl.spice
 
-build/ct_ctrl.spice: rtl/ct_ctrl.sv rtl/netlist.py
+build/ct_ctrl.spice: rtl/ct_ctrl.sv rtl/netlist.py | $(VENV)/ready
 	TMPDIR=/tmp $(PYTHON) rtl/netlist.py --output $@
 
 sizing: build/sizing/nfet_tt.json
 
-build/sizing/nfet_tt.json: sizing/gmid.py sizing/kit.py
+build/sizing/nfet_tt.json: sizing/gmid.py sizing/kit.py | $(VENV)/ready
 	$(PYTHON) sizing/gmid.py build/sizing
 
 layout: build/layout/ct_dled.gds
 
-build/layout/ct_dled.gds: layout/core.py cells/ct_dled.spice
+build/layout/ct_dled.gds: layout/core.py cells/ct_dled.spice | $(VENV)/ready
 	$(PYTHON) layout/core.py $@
 
 model: build/model/coast_tick.osdi
@@ -37,7 +54,7 @@ MODEL_PARAMETERS ?= build/signoff/channel.sim.model/spec/model/tt/model_paramete
 model-trains model-false: model-%: model trains
 	$(PYTHON) -m ct.records $* --parameters $(MODEL_PARAMETERS)
 
-model-scan: model trains
+model-scan: model trains | $(VENV)/plots
 	$(PYTHON) -m ct.records scan --parameters $(MODEL_PARAMETERS)
 	$(PYTHON) doc/threshold_scan.py build/records/scan.json doc/threshold_scan.png
 

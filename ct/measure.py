@@ -81,6 +81,26 @@ def crossings(t, y, level, edge):
     return t[index] + (level - y0) / (y1 - y0) * (t[index + 1] - t[index])
 
 
+def crossing_slope(t, y, level, after, half_width):
+    """First rising crossing of `level` at or after `after`, and the slope there.
+
+    The slope is a central difference over +-half_width around the crossing, which smooths the
+    sample-to-sample noise of a simulated record.
+    """
+    t, y = _trace(t, y)
+    if not half_width > 0:
+        raise MeasureError(f"half width must be positive, got {half_width}")
+    times = crossings(t, y, level, "rise")
+    times = times[times >= after]
+    if not len(times):
+        raise MeasureError(f"no rising crossing of {level} after {after}")
+    crossing = float(times[0])
+    if crossing - half_width < t[0] or crossing + half_width > t[-1]:
+        raise MeasureError(f"the slope window around {crossing} leaves the data")
+    rise = np.interp(crossing + half_width, t, y) - np.interp(crossing - half_width, t, y)
+    return crossing, float(rise / (2 * half_width))
+
+
 def rising_edges(t, y, low, high):
     """Times where y goes above `high` after having been below `low`."""
     t, y = _trace(t, y)

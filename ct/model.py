@@ -510,6 +510,19 @@ ALL_PARAMETERS = ("v_in", "r_in", "l_in", "g_cg", "c_in", "i_bias", "gain", "f_o
                   "t_hold")
 
 
+def bench_figures(p, fits, model, transistors, pe, baseline, code, thr_pe, times, early):
+    """Printed figures: voltages in V become mV, firing times in s become ns and their spread ps."""
+    times = np.asarray(times, dtype=float)
+    figures = {f"param_{name}": value for name, value in p.items()}
+    figures.update(fits)
+    figures.update({"ratio_model": model, "ratio_transistors": transistors,
+                    "agree_pct": agreement_pct(model, transistors), "pe_mv": pe * 1e3,
+                    "baseline_mv": (baseline - p["v_bl"]) * 1e3, "code": code, "thr_pe": thr_pe,
+                    "toa_mean_ns": float(times.mean()) * 1e9, "toa_rms_ps": rms_spread(times) * 1e12,
+                    "records": len(times), "early_firings": early})
+    return figures
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m ct.model")
     parser.parse_args(argv)
@@ -528,13 +541,7 @@ def main(argv=None):
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
-    figures = {f"param_{name}": value for name, value in p.items()}
-    figures.update(fits)
-    figures.update({"ratio_model": model, "ratio_transistors": transistors,
-                    "agree_pct": agreement_pct(model, transistors), "pe_mv": pe * 1e3,
-                    "baseline_mv": (baseline - p["v_bl"]) * 1e3, "code": code, "thr_pe": thr_pe,
-                    "toa_mean_ns": float(times.mean()) * 1e9, "toa_rms_ps": rms_spread(times) * 1e12,
-                    "records": len(times), "early_firings": early})
+    figures = bench_figures(p, fits, model, transistors, pe, baseline, code, thr_pe, times, early)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

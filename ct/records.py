@@ -124,8 +124,16 @@ def five_mip_trains(bench, parameters, levels, seeds=TRAIN_SEEDS):
     for entry in result.values():
         times = np.array(entry.pop("toa_ns"))
         entry["toa_mean_ns"] = float(times.mean()) if len(times) else None
+        # times are in ns here
         entry["toa_rms_ps"] = model.rms_spread(times) * 1e3 if len(times) > 1 else None
     return result
+
+
+def rate_mhz(count, duration, seeds):
+    """Firings per second, in MHz, over `seeds` records of `duration` seconds each."""
+    if not (duration > 0 and seeds > 0 and count >= 0):
+        raise model.ModelError(f"a rate needs records and a count, got {count} in {seeds} x {duration} s")
+    return count / (duration * seeds) / 1e6
 
 
 def false_firing(bench, parameters, levels, seeds=FALSE_SEEDS):
@@ -141,9 +149,8 @@ def false_firing(bench, parameters, levels, seeds=FALSE_SEEDS):
     counts = np.zeros(len(codes), dtype=int)
     for seed in seeds:
         counts += [len(edges) for edges in bench.firings(f"false{seed}", len(codes))]
-    total = FALSE_DURATION * len(seeds)
     return [{"code": code, "thr_pe": threshold_pe(parameters, level, code), "firings": int(count),
-             "rate_mhz": count / total / 1e6} for code, count in zip(codes, counts)]
+             "rate_mhz": rate_mhz(count, FALSE_DURATION, len(seeds))} for code, count in zip(codes, counts)]
 
 
 def code_for(parameters, level, pe):
@@ -167,9 +174,9 @@ def scan(bench, parameters, levels, seeds=SCAN_SEEDS):
         counts = np.zeros(len(SCAN_CODES), dtype=int)
         for seed in seeds:
             counts += [len(edges) for edges in bench.firings(f"scan{seed}_{dly}", len(SCAN_CODES))]
-        total = SCAN_DURATION * len(seeds)
         result[dly] = [{"code": code, "thr_pe": threshold_pe(parameters, levels[dly], code),
-                        "rate_mhz": count / total / 1e6} for code, count in zip(SCAN_CODES, counts)]
+                        "rate_mhz": rate_mhz(count, SCAN_DURATION, len(seeds))}
+                       for code, count in zip(SCAN_CODES, counts)]
     return result
 
 

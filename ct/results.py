@@ -189,6 +189,13 @@ def source(row, entries, run_dir=None):
     return transistors
 
 
+def source_status(status, origin):
+    """signoff says 'on the schematic' for any netlist run, which the source column states better."""
+    if "extracted" in origin:
+        return status.replace(" on the schematic", "", 1)
+    return status
+
+
 def typical(entries):
     for where, value, unit, _ in entries:
         if where == "tt" or where.startswith("tt,"):
@@ -262,8 +269,9 @@ def results_rows(config, run_dir, command, commit=None, pending=ROOT / "signoff"
             body.append([row["name"], limit_text(row), "not measured", "not measured", "", "not run", status])
             continue
         worst = f"{verdict['Worst']} {verdict['Unit']}".strip() + f" ({verdict['Where']})"
-        body.append([row["name"], limit_text(row), typical(entries), worst, source(row, entries, run_dir), stamp,
-                     status])
+        origin = source(row, entries, run_dir)
+        body.append([row["name"], limit_text(row), typical(entries), worst, origin, stamp,
+                     source_status(status, origin)])
     return run_label(spec / "values.csv", command, commit), body
 
 

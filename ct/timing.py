@@ -17,6 +17,7 @@ CELL_TIME = 10e-9
 BASE = (5e-9, 9.9e-9)
 WINDOW = (50e-9, 250e-9)
 MIP_START = 150e-9
+SLOPE_HALF_WIDTH = 50e-12
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
@@ -34,6 +35,8 @@ class Bench:
         self.vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
         if not (self.folder / ".spiceinit").exists():
             (self.folder / ".spiceinit").write_text(SPICEINIT)
+        # "_slow" plays the start-of-life trains (10 MHz of dark counts)
+        self.suffix = ""
 
     def run(self, name, body, outputs):
         deck = f"""coast-tick timing bench, {name}
@@ -72,7 +75,7 @@ xpins dly0 dly1 dly_en thr0 thr1 thr2 thr3 thr4 thr5 hit vdd ct_pins
 """
 
     def photoelectron(self, dly):
-        body = self.channel("single", dly, 1, 32) + f"""
+        body = self.channel("single" + self.suffix, dly, 1, 32) + f"""
 .control
 set wr_singlescale
 set wr_vecnames
@@ -87,7 +90,7 @@ wrdata single.txt {VO}
     def transfer(self, dly):
         steps = "\n".join(f"alterparam thr={code}\nreset\nop\necho transfer {code}\nprint {VO} {VBL}"
                           for code in range(64))
-        body = self.channel("single", dly, 1, 0) + f"""
+        body = self.channel("single" + self.suffix, dly, 1, 0) + f"""
 .control
 {steps}
 .endc"""
@@ -173,7 +176,7 @@ def timing(bench, dly, train, mips):
     threshold = (vbl_dc - vo_dc) * 1e3 / pe_mv
     estimate = int(np.argmax(threshold >= THRESHOLD_PE)) if np.any(threshold >= THRESHOLD_PE) else 63
 
-    dark = bench.record("dark", "dark", dly, estimate)
+    dark = bench.record("dark", "dark" + bench.suffix, dly, estimate)
     time = dark[dark.scale]
     baseline = measure.window_mean(time, dark[VO], *WINDOW)
     vbl = measure.window_mean(time, dark[VBL], *WINDOW)
@@ -196,7 +199,22 @@ def timing(bench, dly, train, mips):
         suffix = "" if mips == 1 else str(index + 1)
         if after:
             figures[f"toa{suffix}_ns"] = (after[0] - start) * 1e9
+
+    # dark-count jitter: the dark record's spread over the MIP's slope at the measured trip point
+    if edges:
+        level = vbl + trip_mv * 1e-3
+        _, slope = measure.crossing_slope(run[run.scale], run[VO], level, starts[0], SLOPE_HALF_WIDTH)
+        figures["jitter_ps"] = dark_jitter(measure.window_std(time, dark[VO], *WINDOW), slope) * 1e12
     return figures
+
+
+def dark_jitter(spread, slope):
+    """Time spread of a crossing, in s, from the voltage spread (V) and the slope (V/s) there."""
+    if not (np.isfinite(spread) and np.isfinite(slope)) or spread < 0:
+        raise BenchError(f"dark-count jitter needs a finite spread and slope, got {spread} and {slope}")
+    if slope <= 0:
+        raise BenchError(f"the MIP crosses the trip point with a slope of {slope} V/s, not rising")
+    return spread / slope
 
 
 def offset(bench, dly):
@@ -211,9 +229,14 @@ def main(argv=None):
     parser.add_argument("--train", default="mip")
     parser.add_argument("--mips", type=int, default=1, choices=(1, 2))
     parser.add_argument("--offset", action="store_true")
+    parser.add_argument("--dark", choices=("full", "slow"), default="full",
+                        help="slow: 10 MHz of dark counts, with the mip train of that rate")
     args = parser.parse_args(argv)
     try:
         bench = Bench()
+        if args.dark == "slow":
+            bench.suffix = "_slow"
+            args.train = "mip_slow" if args.train == "mip" else args.train
         figures = offset(bench, args.delay) if args.offset else timing(bench, args.delay, args.train, args.mips)
     except (BenchError, measure.MeasureError, wrdata.WrdataError) as error:
         print(f"timing bench failed: {error}", file=sys.stderr)

@@ -18,6 +18,7 @@ TAU = RD * (CD + CQ)
 # stream
 BIN = 20e-12
 DARK_RATE = 55e9
+SLOW_RATE = 10e6
 DARK_DURATION = 250e-9
 SHORT_DURATION = 60e-9
 SINGLE_DURATION = 40e-9
@@ -29,6 +30,7 @@ TWOMIP_STARTS = (50e-9, 150e-9)
 
 # seeds
 DARK_SEED = 5501
+SLOW_SEED = 5502
 MIP_SEED = 6001
 TWOMIP_SEED = 6002
 
@@ -96,9 +98,9 @@ def bin_cells(arrivals, duration):
     return current / BIN
 
 
-def dark_arrivals(duration=DARK_DURATION, seed=DARK_SEED):
+def dark_arrivals(duration=DARK_DURATION, seed=DARK_SEED, rate=DARK_RATE):
     rng = np.random.default_rng(seed)
-    count = rng.poisson(DARK_RATE * DARK_DURATION)
+    count = rng.poisson(rate * DARK_DURATION)
     arrivals = np.sort(rng.uniform(0.0, DARK_DURATION, count))
     return arrivals[arrivals < duration]
 
@@ -107,10 +109,10 @@ def mip_arrivals(rng, start):
     return start + rng.exponential(MIP_DECAY, MIP_CELLS)
 
 
-def dark_train():
-    arrivals = dark_arrivals()
+def dark_train(name="dark", seed=DARK_SEED, rate=DARK_RATE):
+    arrivals = dark_arrivals(seed=seed, rate=rate)
     current = bin_cells(arrivals, DARK_DURATION)
-    return Train("dark", current, float(current.mean()), arrivals, seed=DARK_SEED)
+    return Train(name, current, float(current.mean()), arrivals, seed=seed)
 
 
 def dark_short_train(start_current):
@@ -119,20 +121,20 @@ def dark_short_train(start_current):
     return Train("dark_short", current, start_current, arrivals, seed=DARK_SEED)
 
 
-def mip_train(name, seed, starts, start_current):
+def mip_train(name, seed, starts, start_current, dark_seed=DARK_SEED, rate=DARK_RATE):
     rng = np.random.default_rng(seed)
-    dark = dark_arrivals()
+    dark = dark_arrivals(seed=dark_seed, rate=rate)
     mips = np.concatenate([mip_arrivals(rng, start) for start in starts])
     inside = int(np.count_nonzero(mips < DARK_DURATION))
     arrivals = np.sort(np.concatenate([dark, mips]))
     current = bin_cells(arrivals, DARK_DURATION)
-    return Train(name, current, start_current, arrivals, seed=DARK_SEED, mip_seed=seed,
+    return Train(name, current, start_current, arrivals, seed=dark_seed, mip_seed=seed,
                  mip_starts=tuple(starts), mip_cells_in_record=inside)
 
 
-def single_train(start_current):
+def single_train(start_current, name="single"):
     current = start_current + bin_cells([SINGLE_TIME], SINGLE_DURATION)
-    return Train("single", current, start_current, np.array([SINGLE_TIME]))
+    return Train(name, current, start_current, np.array([SINGLE_TIME]))
 
 
 def all_trains():
@@ -144,7 +146,16 @@ def all_trains():
         mip_train("twomip", TWOMIP_SEED, TWOMIP_STARTS, level),
         single_train(level),
         dark_short_train(level),
-    ]
+    ] + slow_trains()
+
+
+def slow_trains():
+    """Start of life: the same MIP in dark counts at 10 MHz, for the timing bench's --dark slow."""
+    dark = dark_train("dark_slow", SLOW_SEED, SLOW_RATE)
+    level = dark.start_current
+    return [dark,
+            mip_train("mip_slow", MIP_SEED, (MIP_START,), level, SLOW_SEED, SLOW_RATE),
+            single_train(level, "single_slow")]
 
 
 def format_current(value):

@@ -105,6 +105,12 @@ def routing(report, drc_text):
 
 
 def summary(corners, counts):
+    if not corners:
+        raise FlowError("no corner was timed")
+    for corner, (_, figures) in corners.items():
+        for name in ("setup_ns", "hold_ns"):
+            if not isinstance(figures.get(name), (int, float)) or not math.isfinite(figures[name]):
+                raise FlowError(f"corner {corner} gives no finite {name}")
     lines = [f"{corner} ({liberty}): setup {figures['setup_ns']:.3f} ns, hold {figures['hold_ns']:.3f} ns, "
              f"{figures['endpoints']} outputs and {figures['inputs']} inputs timed"
              for corner, (liberty, figures) in corners.items()]

@@ -92,3 +92,37 @@ def test_summary_takes_the_worst_corner_in_either_order():
     for corners in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
         lines = ctrl_flow.summary(corners, counts)
         assert lines[-2:] == ["slack_ns = 0.4000", "violations = 6"]
+
+
+# number reading
+
+@pytest.mark.parametrize("text, value", [("1.5e-9", 1.5e-9), ("-2e-10", -2e-10), ("0", 0.0)])
+def test_number_known_answer(text, value):
+    assert ctrl_flow.number(text) == value
+
+
+@pytest.mark.parametrize("text", ["", "nan", "inf", "-inf", "1.5ns", "--"])
+def test_number_refuses_a_missing_or_non_finite_slack(text):
+    with pytest.raises(ValueError):
+        ctrl_flow.number(text)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace("max y 2.5e-9", "max y inf"),
+    lambda text: text.replace("max y 2.5e-9", "max y -inf"),
+    lambda text: text.replace("max y 2.5e-9", "max y"),
+    lambda text: text.replace("worst max 1.5e-9", "worst max"),
+])
+def test_a_missing_or_non_finite_slack_is_never_zero(cases, change):
+    with pytest.raises(ctrl_flow.FlowError):
+        ctrl_flow.read_report(change(toy(cases)))
+
+
+@pytest.mark.parametrize("corners", [
+    {},
+    {"slow": ("slow.lib", {"setup_ns": float("nan"), "hold_ns": 1.0, "endpoints": 25, "inputs": 9})},
+    {"slow": ("slow.lib", {"hold_ns": 1.0, "endpoints": 25, "inputs": 9})},
+])
+def test_summary_refuses_a_corner_without_slack(corners):
+    with pytest.raises(ctrl_flow.FlowError):
+        ctrl_flow.summary(corners, {"drc": 0, "antenna": 0, "unrouted": 0})

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ct.measure import (MeasureError, ac_at, crossings, half_peak_time, peak_deviation, rise_above,
+from ct.measure import (MeasureError, ac_at, crossing_slope, crossings, half_peak_time, peak_deviation, rise_above,
                         phase_margin, rising_edges, step_min, window_mean, window_std)
 
 
@@ -418,3 +418,36 @@ def test_nan_in_a_record_fails(function):
         crossings(t, y, 0.701, "rise")
     with pytest.raises(MeasureError):
         rising_edges(t, y, 0.7005, 0.701)
+
+
+# slope at a crossing
+
+def test_crossing_slope_on_a_ramp():
+    t = np.linspace(0.0, 10.0, 101)
+    y = np.where(t < 4.0, 0.0, 3.0 * (t - 4.0))
+    crossing, slope = crossing_slope(t, y, 6.0, 0.0, 0.5)
+    assert crossing == pytest.approx(6.0, rel=1e-9)
+    assert slope == pytest.approx(3.0, rel=1e-9)
+
+
+def test_crossing_slope_takes_the_first_rise_after_the_start():
+    t = np.linspace(0.0, 8.0, 801)
+    y = np.where(t < 4.0, t % 2.0, 2.0 * (t % 2.0))
+    early, early_slope = crossing_slope(t, y, 0.5, 0.0, 0.1)
+    late, late_slope = crossing_slope(t, y, 0.5, 3.0, 0.1)
+    assert (early, early_slope) == pytest.approx((0.5, 1.0), rel=1e-6)
+    assert (late, late_slope) == pytest.approx((4.25, 2.0), rel=1e-6)
+
+
+@pytest.mark.parametrize("level, after, half_width", [(20.0, 0.0, 0.5), (6.0, 7.0, 0.5),
+                                                      (6.0, 0.0, 0.0), (6.0, 0.0, 5.0)])
+def test_crossing_slope_fails_without_a_usable_crossing(level, after, half_width):
+    t = np.linspace(0.0, 10.0, 101)
+    y = np.where(t < 4.0, 0.0, 3.0 * (t - 4.0))
+    with pytest.raises(MeasureError):
+        crossing_slope(t, y, level, after, half_width)
+
+
+def test_crossing_slope_fails_on_garbled_data():
+    with pytest.raises(MeasureError):
+        crossing_slope([0.0, 1.0, 2.0], [0.0, float("nan"), 2.0], 1.0, 0.0, 0.1)

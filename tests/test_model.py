@@ -126,3 +126,22 @@ def test_model_cards_name_every_parameter():
     del parameters["tau_off"]
     with pytest.raises(KeyError):
         model.model_cards(parameters, VDD)
+
+
+def test_bench_figures_units():
+    p = {"v_bl": 0.7, "r_t": 2500.0}
+    figures = model.bench_figures(p, {"fit_rms": 0.01}, 0.30, 0.32, 1.5e-3, 0.64, 12, 61.0,
+                                  [1e-9, 3e-9, 2e-9, 2e-9], 1)
+    assert figures["param_v_bl"] == 0.7 and figures["fit_rms"] == 0.01
+    assert figures["pe_mv"] == pytest.approx(1.5)
+    assert figures["baseline_mv"] == pytest.approx(-60.0)
+    assert figures["toa_mean_ns"] == pytest.approx(2.0)
+    # spread of 1, 3, 2, 2 ns about 2 ns
+    assert figures["toa_rms_ps"] == pytest.approx(707.1068, rel=1e-6)
+    assert figures["agree_pct"] == pytest.approx(6.25)
+    assert (figures["records"], figures["early_firings"], figures["code"]) == (4, 1, 12)
+
+
+def test_bench_figures_refuse_a_single_firing():
+    with pytest.raises(model.ModelError):
+        model.bench_figures({"v_bl": 0.7}, {}, 0.3, 0.3, 1e-3, 0.6, 1, 60.0, [1e-9], 0)

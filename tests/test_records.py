@@ -54,3 +54,77 @@ def test_written_train_carries_the_mips(tmp_path):
     # the first four MIPs lie inside the record with all but a few percent of their charge
     charge = records.trains.MIP_CELLS * records.trains.CELL_CHARGE
     assert 4 * charge < extra < 5 * charge
+
+
+# what the long records print, on canned firings
+
+class CannedRecords:
+    def __init__(self, folder, edges):
+        self.folder = folder
+        self.edges = edges
+
+    def channels(self, name, parameters, train_file, train, settings, duration):
+        return name
+
+    def simulate_all(self, paths):
+        self.paths = paths
+
+    def firings(self, name, count):
+        return [np.array(edges) for edges in self.edges[name][:count]]
+
+
+@pytest.fixture
+def no_trains(monkeypatch):
+    monkeypatch.setattr(records, "write_train", lambda folder, name, *args: folder / f"{name}.spice")
+
+
+def test_five_mip_trains_give_the_spread_in_ps(tmp_path, no_trains):
+    early = [start + 3e-9 for start in STARTS]
+    late = [start + 4e-9 for start in STARTS]
+    bench = CannedRecords(tmp_path, {"trains1": [early, late, early, []], "trains2": [late, late, early, early]})
+    levels = {dly: {"code": 40} for dly in range(4)}
+    result = records.five_mip_trains(bench, PARAMETERS, levels, seeds=(1, 2))
+
+    # code 0: five times 3 ns and five times 4 ns
+    assert result[0]["toa_mean_ns"] == pytest.approx(3.5)
+    assert result[0]["toa_rms_ps"] == pytest.approx(500.0)
+    assert (result[0]["records"], result[0]["clean"], result[0]["detected"]) == (2, 2, 10)
+    assert result[1]["toa_rms_ps"] == pytest.approx(0.0, abs=1e-9)
+    assert result[3]["detected"] == 5 and result[3]["clean"] == 1
+    assert result[3]["toa_mean_ns"] == pytest.approx(3.0)
+
+
+def test_false_firing_rate_is_per_second_of_record(tmp_path, no_trains):
+    codes = len(records.FALSE_LEVELS)
+    counts_one = [[1e-6] * 3] + [[]] * (codes - 1)
+    counts_two = [[1e-6, 2e-6]] + [[5e-6]] + [[]] * (codes - 2)
+    bench = CannedRecords(tmp_path, {"false1": counts_one, "false2": counts_two})
+    result = records.false_firing(bench, PARAMETERS, {records.model.DEFAULT_DELAY: LEVEL}, seeds=(1, 2))
+
+    # five firings in 2 x 25 us is 0.1 MHz, one is 0.02 MHz
+    assert result[0]["firings"] == 5
+    assert result[0]["rate_mhz"] == pytest.approx(0.1)
+    assert result[1]["rate_mhz"] == pytest.approx(0.02)
+    assert result[-1]["rate_mhz"] == 0.0
+    assert [entry["code"] for entry in result] == [records.code_for(PARAMETERS, LEVEL, pe)
+                                                   for pe in records.FALSE_LEVELS]
+
+
+def test_scan_rate_is_per_second_of_record(tmp_path, no_trains):
+    codes = len(records.SCAN_CODES)
+    edges = {f"scan{seed}_{dly}": [[0.1e-6] * (dly + 1)] + [[]] * (codes - 1)
+             for seed in (1, 2) for dly in range(4)}
+    bench = CannedRecords(tmp_path, edges)
+    levels = {dly: LEVEL for dly in range(4)}
+    result = records.scan(bench, PARAMETERS, levels, seeds=(1, 2))
+
+    # delay code 3: four firings in each of two 2 us records is 2 MHz
+    assert result[3][0]["rate_mhz"] == pytest.approx(2.0)
+    assert result[0][0]["rate_mhz"] == pytest.approx(0.5)
+    assert result[0][1]["rate_mhz"] == 0.0
+
+
+@pytest.mark.parametrize("count, duration, seeds", [(1, 0.0, 2), (1, 1e-6, 0), (-1, 1e-6, 2)])
+def test_rate_refuses_an_empty_record(count, duration, seeds):
+    with pytest.raises(records.model.ModelError):
+        records.rate_mhz(count, duration, seeds)

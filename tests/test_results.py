@@ -47,11 +47,23 @@ def test_results_table(cases):
     assert rows["delay_highest"][1:5] == ["at least 0.45 ns", "0.746 ns", "0.541 ns (ff_cold)", "extracted"]
     assert rows["noise"][2:5] == ["not run at tt", "4.18 uA (ss_hot)", "schematic"]
     assert rows["noise"][6] == "missed on the schematic, open in signoff/pending"
-    assert rows["delay_lowest"][6] == "met on the schematic"
+    # a row run with the drawn core extracted is met, not met on the schematic
+    assert rows["delay_lowest"][6] == "met"
     assert rows["model_agreement"][4] == "model against schematic"
     assert rows["disc_offset"][2:4] == ["3.504", "3.5036 (tt, sigma of 10 samples)"]
     assert rows["cancellation_mismatch"][2:4] == ["3 samples, 0.21 to 0.31", "0.31 (tt sample 2)"]
     assert rows["disc_hold"][1:6] == ["at least 25 ns, at most 40 ns", "not measured", "not measured", "", "not run"]
+
+
+@pytest.mark.parametrize("status, origin, expected", [
+    ("met on the schematic", "schematic, ct_dled extracted", "met"),
+    ("missed on the schematic, worst at ss_hot", "schematic, ct_dled extracted", "missed, worst at ss_hot"),
+    ("met on the schematic", "schematic", "met on the schematic"),
+    ("met", "extracted", "met"),
+    ("met on the schematic", "model against schematic, ct_dled extracted", "met"),
+])
+def test_status_follows_the_source(status, origin, expected):
+    assert results.source_status(status, origin) == expected
 
 
 def test_limits_are_written_from_the_configuration():

@@ -128,6 +128,8 @@ def test_timing_figures(bench):
     assert result["hits"] == 3
     assert result["toa_ns"] == pytest.approx(2.5, rel=1e-9)
     assert "toa1_ns" not in result
+    # 2 mV of dark spread over the MIP's 0.1 V/ns at vbl plus the 3 mV trip point
+    assert result["jitter_ps"] == pytest.approx(20.0, rel=1e-6)
 
 
 def test_timing_figures_of_two_mips(bench):
@@ -175,3 +177,24 @@ def test_garbled_transfer_line_fails(line):
     log = transfer_log().replace("transfer 5", f"transfer 5\n{line}", 1)
     with pytest.raises(timing.BenchError):
         timing.parse_transfer(log)
+
+
+def test_dark_jitter_is_spread_over_slope():
+    assert timing.dark_jitter(2e-3, 1e8) == pytest.approx(20e-12, rel=1e-12)
+    assert timing.dark_jitter(1e-3, 4e8) == pytest.approx(2.5e-12, rel=1e-12)
+
+
+@pytest.mark.parametrize("spread, slope", [(2e-3, 0.0), (2e-3, -1e8), (float("nan"), 1e8),
+                                           (2e-3, float("inf")), (-1e-3, 1e8)])
+def test_dark_jitter_refuses_a_bad_slope_or_spread(spread, slope):
+    with pytest.raises(timing.BenchError):
+        timing.dark_jitter(spread, slope)
+
+
+def test_slow_dark_plays_the_start_of_life_trains(monkeypatch, bench, capsys):
+    monkeypatch.setattr(timing, "Bench", lambda: bench)
+    assert timing.main(["--dark", "slow"]) == 0
+    assert "xtrain cathode cell ct_train_dark_slow\n" in bench.codes["dark"]
+    assert "xtrain cathode cell ct_train_mip_slow\n" in bench.codes["mip"]
+    assert "xtrain cathode cell ct_train_single_slow\n" in bench.codes["single"]
+    assert "hits = 3\n" in capsys.readouterr().out

@@ -13,7 +13,7 @@ MEAN_DARK = 1.32e-3
 # gain 1.5e5 times the elementary charge
 CELL_CHARGE_FC = 1.5e5 * 1.602176634e-4
 FC = 1e15
-NAMES = ["dark", "mip", "twomip", "single", "dark_short"]
+NAMES = ["dark", "mip", "twomip", "single", "dark_short", "dark_slow", "mip_slow", "single_slow"]
 
 
 @pytest.fixture(scope="module")
@@ -101,13 +101,13 @@ def test_dark_short_is_the_start_of_dark(built):
     assert short.start_current == built["dark"].start_current
 
 
-def test_every_train_starts_at_the_dark_mean(written, built):
-    level = built["dark"].mean_current
+def test_every_train_starts_at_its_dark_mean(written, built):
     for name in NAMES:
+        level = built["dark_slow" if name.endswith("_slow") else "dark"].mean_current
         times, values = trains.read_train(written / f"{name}.spice")
         assert times[0] == 0.0
         assert values[0] == pytest.approx(level, abs=0.05e-6)
-        if name != "single":
+        if not name.startswith("single"):
             assert times[1] * 1e12 == pytest.approx(10.0)
 
 
@@ -254,3 +254,13 @@ def test_train_without_its_waveform_file_fails(tmp_path):
         'gtrain cathode cell drive 0 1m\n.ends ct_train_lost\n')
     with pytest.raises(TrainError, match="no such waveform file"):
         trains.read_train(tmp_path / "lost.spice")
+
+
+def test_slow_trains_carry_the_mip_in_few_dark_counts():
+    dark, mip, single = trains.slow_trains()
+    # 10 MHz over 250 ns is 2.5 cells on average
+    assert dark.cells < 10
+    assert dark.start_current == pytest.approx(dark.mean_current)
+    assert mip.start_current == dark.start_current == single.start_current
+    assert mip.mip_starts == (trains.MIP_START,)
+    assert mip.cells - dark.cells == mip.mip_cells_in_record

@@ -81,6 +81,11 @@ On a fresh machine with the tools below, from a clone of this repository:
     make          # trains, the logic's netlist, the gm/ID tables, the drawn core's GDS, the model
     make test     # pytest, then signoff run on every configuration in signoff/
 
+`make` first puts NumPy, pytest and gdstk (pinned in the Makefile) into a virtual environment in
+`build/venv`. Every Python step, and every command that `signoff` starts from a make target, runs
+with its interpreter, so a system Python that refuses `pip install` is never changed. It needs
+Python 3.11 or later with its venv module (Debian's python3-venv).
+
 `make demo` runs the timing bench at the typical corner and prints what the channel detected (3.2
 minutes on one thread once `make` has built).
 `make crossings` runs the crossings outside CI, and `make results` writes the results table from the
@@ -91,7 +96,8 @@ model's long records, whose results the behavioural model document records.
 
 The project needs ngspice (45), Yosys with read_slang, OpenVAF, Icarus Verilog (13), OpenROAD with
 OpenROAD-flow-scripts under `$FLOW_HOME`, the sky130A kit under `$PDK_ROOT`,
-Python 3.11 with NumPy, pytest and gdstk (matplotlib for the plots), and `signoff`, the sign-off
+Python 3.11 or later with its venv module (NumPy, pytest and gdstk are installed by `make`, and
+matplotlib for the plots of the model's threshold scan by `make model-scan`), and `signoff`, the sign-off
 command installed on the machine. `signoff run` judges every row of `signoff/channel.toml` at its
 corners and ends with one line: only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that every failing item stands in `signoff/pending`, which CI prints.

@@ -3,8 +3,26 @@
 * common gate, well on in
 xmcg iout g in in sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=36 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* common-gate bias
-xmib in vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* common-gate bias, 0.7 mA, cascoded
+xmib nib vbi vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=39 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmic in vbc nib nib sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* The cascode's source is held to vss and its gate is quiet against vss, so the bias source's
+* drain and gate capacitance to vdd no longer reach in through a junction.
+xcib nib vss sky130_fd_pr__cap_mim_m3_1 w=87 l=87
+
+* bias source reference, 20 uA, decoupled to vdd
+xmbi vbi vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbd vbi vbi vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xcbi vdd vbi sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* cascode gate, a replica of the cascode whose source sits 0.22 V above in
+xmbx nbx vbi vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrbx nbx in vss sky130_fd_pr__res_high_po w=0.35 l=22
+xmbr vbc vbc nbx nbx sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmbc vbc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbx nbx vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * auxiliary pair, ins is the kelvin sense of in
 xma1 f1 ins tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -65,4 +83,8 @@ cw7 vfb vss 5f
 cw8 ncl vss 5f
 cw9 ncfr vss 5f
 cw10 nlf vss 5f
+cw11 nib vss 10f
+cw12 vbi vss 5f
+cw13 vbc vss 5f
+cw14 nbx vss 5f
 .ends ct_conveyor

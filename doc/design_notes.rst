@@ -662,6 +662,70 @@ stops as no catch, and the whole run of ``.ci/run`` on commit de51e0f failed its
 it. The fault now runs the flow script as its own test, which passes on a clean copy and must stop
 with that message on the patched one.
 
+Dark current's mean removed at iout
+-----------------------------------
+
+The conveyor's output carried its own bias and the whole dark mean into the DLED, 1.42 mA on the
+input diode. ``ct_mean`` now sinks the mean at ``iout`` on a slow loop, so the mirror pair and the
+inverting mirror carry a fixed standing current. The loop compares the diode's gate voltage on
+``iout`` with a replica of the diode and its cascode at 1/30 scale on 20 uA from ``vbp``, and a PMOS
+pair in weak inversion on 0.14 uA charges the sink's gate through 39 pF. This is the loop's only
+pole, so its phase margin is about 90 deg. A shunt PMOS with its well on ``iout`` turns on about
+0.2 V below ``in`` and takes what the chain cannot carry. Its gate comes from a diode of the same
+kind whose source hangs 0.2 V under ``in`` on 10 uA.
+
+The DLED's mirror devices all have half their multiplicity, and the cascode bias diodes follow
+the new densities (2 and 4 um). The common gate's bias source was raised to 0.7 mA and cascoded.
+The cascode's source is bypassed to vss by 15 pF, and its gate comes from a replica cascode whose
+source sits 0.22 V above ``in``, which keeps both devices saturated from tt to ss_cold although the
+lvt threshold moves by 0.13 V between them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - tt
+     - ss_cold
+   * - standing current on the DLED diode, full dark
+     - 0.577 mA
+     - 0.586 mA
+   * - bias source I_B
+     - 0.707 mA
+     - 0.654 mA
+   * - I_B over the standing current
+     - 1.23
+     - 1.12
+   * - sink current, no dark current
+     - 0.135 mA
+     - 0.079 mA
+   * - sink current, full dark
+     - 1.44 mA
+     - 1.39 mA
+   * - shunt leakage at the standing current
+     - 4.8 uA
+     - 1.0 uA
+   * - bias source Vsd and Vdsat, main
+     - 0.32 and 0.16 V
+     - 0.18 and 0.14 V
+   * - bias source Vsd and Vdsat, cascode
+     - 0.24 and 0.20 V
+     - 0.25 and 0.15 V
+   * - loop unity gain, full dark and no dark
+     - 14.5 and 3.0 kHz
+     - 13.0 and 1.7 kHz
+
+The loop's unity-gain frequency follows the sink's transconductance, so it is slowest without dark
+current. Its start-up from a 1 us ramp of vdd at tt settles within 5 % in 256 us with the full
+dark current and in 661 us without it, because the error voltage is then only about 30 mV and the
+sink's gate climbs slowly through the threshold.
+
+At ss_cold a MIP drives the diode to 2.1 mA and ``iout`` to 1.21 V. The common gate stays saturated
+for the first 5 ns, long enough for the firing at 2.9 ns, then enters triode with 4.1 mA while the
+shunt carries only 0.57 mA. ``in`` rose by 18 mV and the sink moved by 8.5 uA. A lower shunt onset
+costs leakage at tt, and that leakage is lost signal, because the shunt's transconductance sits in
+parallel with the diode's. With the onset 0.28 V under ``in`` it leaked 25 uA and lowered the code-2
+peak by about 15 %.
+
 Attempts on the rows still open
 -------------------------------
 

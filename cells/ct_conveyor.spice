@@ -7,8 +7,9 @@ xmcg iout g in in sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=36 ad=5.8 as=5.8 pd=
 xmib in vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * auxiliary pair, ins is the kelvin sense of in
-xma1 f1 ins tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xma2 f2 vri tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=14 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* m=40, gm/ID about 22, for a lower input noise voltage
+xma1 f1 ins tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xma2 f2 vri tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmat tail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=36 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * fold sources
@@ -22,12 +23,16 @@ xmc1 g vcf f1 f1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=6 ad=2.9 as=2.9 pd=20
 xmc2 dn vcf f2 f2 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * nmos mirror load
-xmn1 g dn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.25 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmn2 dn dn vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.25 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* lvt at L = 1 for half the gm and so less noise into g; a standard device this narrow
+* lifts dn until xmc2 falls into triode at ff, 85 C and 1.71 V
+xmn1 g dn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xmn2 dn dn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
 
-* fold source bias, decoupled to vdd
-xmfs vfb vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
-xmfd vfb vfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* fold source bias, filtered and decoupled to vdd
+* rc filter ahead of the gates, because the slower mirror cancels less of the common noise
+xmfs vfbd vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
+xmfd vfbd vfbd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrfb vfbd vfb vss sky130_fd_pr__res_high_po w=0.35 l=21
 xcfb vdd vfb sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * cascode bias, a follower of vri filtered to vss
@@ -51,7 +56,8 @@ xccl ncl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcl vdd ncl g vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * dominant pole of the regulation loop
-xcc g vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* 2.0 pF for the margin lost to the wider pair and the slower mirror
+xcc g vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
 * wiring
 cw0 g vss 20f
@@ -62,6 +68,7 @@ cw4 dn vss 5f
 cw5 in vss 50f
 cw6 iout vss 30f
 cw7 vfb vss 5f
+cw11 vfbd vss 5f
 cw8 ncl vss 5f
 cw9 ncfr vss 5f
 cw10 nlf vss 5f

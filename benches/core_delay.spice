@@ -2,6 +2,7 @@ core delay: direct and delayed single-cell responses at vo, drawn core among the
 .include ../top/coast_tick.spice
 .include ../cells/ct_bias.spice
 .include ../cells/ct_conveyor.spice
+.include ../cells/ct_mean.spice
 .include ../cells/ct_tia.spice
 .include ../cells/ct_dac.spice
 .include ../cells/ct_disc.spice

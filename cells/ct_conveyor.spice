@@ -86,7 +86,7 @@ cw4 dn vss 5f
 cw5 in vss 50f
 cw6 iout vss 30f
 cw7 vfb vss 5f
-cw11 vfbd vss 5f
+cw15 vfbd vss 5f
 cw8 ncl vss 5f
 cw9 ncfr vss 5f
 cw10 nlf vss 5f

@@ -10,14 +10,16 @@ xmco sum vcn sum_s vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=6 ad=2.9 as=2.9 pd=
 
 * delayed copy, k = 1/2, a separate instance so that it mismatches the direct one
 xml pd_s gdl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmcl pd vcn pd_s vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* half the direct cascode's width, since its drain junction on pd reaches sum through the inverting mirror
+xmcl pd vcn pd_s vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* inverting mirror 1:1, lvt at L = 0.5, mains at gm/ID 6 and cascodes at 8; wide-swing on both sides so that both mains see
+* inverting mirror 1:1, lvt at L = 0.5, mains and cascodes at gm/ID 6; wide-swing on both sides so that both mains see
 * the same vsd at any current; every cascode well on its own source
 xmp pd_m pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmcp pd vcp pd_m pd_m sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* cascodes as wide as the mains, since the output cascode's overlap from vcp reaches sum directly
+xmcp pd vcp pd_m pd_m sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmq ps_out pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmcq sum vcp ps_out ps_out sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=12 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmcq sum vcp ps_out ps_out sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * nmos cascode bias: a cascode-density diode plus 0.35 V
 xmbn vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -28,7 +30,7 @@ xcbn vcn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * pmos cascode bias: a cascode-density diode plus 0.4 V below vdd, decoupled to vdd
 xmbp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrbp vcp_d vcp vss sky130_fd_pr__res_high_po w=0.35 l=38
-xmbpd vcp_d vcp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbpd vcp_d vcp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbp vdd vcp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * direct gate

@@ -1,5 +1,3 @@
-.include ../cells/ct_mean.spice
-
 * the channel with its two loops brought out: ins is the conveyor's sense input, fb the tia's feedback
 .subckt coast_tick_core in ins hit dly0 dly1 dly_en thr0 thr1 thr2 thr3 thr4 thr5 ibias vo fb vdd vss
 

@@ -10,8 +10,9 @@ xmco sum vcn sum_s vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=6 ad=2.9 as=2.9 pd=
 
 * delayed copy, k = 1/2, a separate instance so that it mismatches the direct one
 xml pd_s gdl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* half the direct cascode's width, since its drain junction on pd reaches sum through the inverting mirror
-xmcl pd vcn pd_s vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 m=6 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* as wide as the direct cascode: a MIP drives both mains into triode, where a narrower cascode
+* would leave this main less vds and the copies would part by 18 %
+xmcl pd vcn pd_s vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * inverting mirror 1:1, lvt at L = 0.5, mains and cascodes at gm/ID 6; wide-swing on both sides so that both mains see
 * the same vsd at any current; every cascode well on its own source

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ct import measure, wrdata
+from ct import measure, start, wrdata
 
 VO = "v(xchannel.vo)"
 BASE = (5e-9, 9.9e-9)
@@ -30,7 +30,7 @@ def cancel():
     std_on = measure.window_std(on[on.scale], on[VO], 50e-9, 250e-9)
     std_off = measure.window_std(off[off.scale], off[VO], 50e-9, 250e-9)
     return {"ratio": std_on / std_off, "rms_on_ua": std_on / rt * 1e6, "rms_off_ua": std_off / rt * 1e6,
-            "rt_ohm": rt}
+            "rt_ohm": rt, **started()}
 
 
 def delay():
@@ -45,7 +45,12 @@ def delay():
         delays.append((delayed.time - reference.time) * 1e9)
     figures = {f"d{code}_ns": value for code, value in enumerate(delays)}
     figures["step_min_ns"] = measure.step_min(delays)
+    figures.update(started())
     return figures
+
+
+def started():
+    return start.figures(folder() / "start.txt")
 
 
 def input():
@@ -96,14 +101,14 @@ def supply():
     data = table("supply.txt", VO, "v(xchannel.xcore.vbl)")
     difference = data[VO] - data["v(xchannel.xcore.vbl)"]
     peak = measure.peak_deviation(data[data.scale], difference, 10e-9, 29e-9, 30e-9, 130e-9)
-    return {"peak_ua": peak / rt * 1e6, "rt_ohm": rt}
+    return {"peak_ua": peak / rt * 1e6, "rt_ohm": rt, **started()}
 
 
 def power():
     data = table("power.txt", "i(vdd)")
     current = -measure.window_mean(data[data.scale], data["i(vdd)"], 5e-9, 20e-9)
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    return {"mw": current * vdd * 1e3, "ma": current * 1e3}
+    return {"mw": current * vdd * 1e3, "ma": current * 1e3, **started()}
 
 
 def middlebrook(voltage_ratio, current_ratio):
@@ -139,7 +144,12 @@ def main(argv=None):
     if len(argv) != 1 or argv[0] not in BENCHES:
         print(f"usage: python3 -m ct.post {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
-    for name, value in BENCHES[argv[0]]().items():
+    try:
+        figures = BENCHES[argv[0]]()
+    except start.StartError as error:
+        print(f"{argv[0]} bench failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0
 

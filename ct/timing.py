@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ct import measure, wrdata
+from ct import measure, start, wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 VO = "v(xchannel.vo)"
@@ -18,6 +18,7 @@ BASE = (5e-9, 9.9e-9)
 WINDOW = (50e-9, 250e-9)
 MIP_START = 150e-9
 SLOPE_HALF_WIDTH = 50e-12
+DEVICES = " ".join(start.CURRENTS)
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
@@ -79,9 +80,11 @@ xpins dly0 dly1 dly_en thr0 thr1 thr2 thr3 thr4 thr5 hit vdd ct_pins
 .control
 set wr_singlescale
 set wr_vecnames
-save {VO}
+save {VO} {DEVICES}
+{self.settled("single")}
 tran 5p 30n 0 10p
 wrdata single.txt {VO}
+{self.started("single")}
 .endc"""
         (single,) = self.run("single", body, ["single.txt"])
         # the discriminator fires on the positive lobe, so that lobe's height is the p.e.
@@ -102,12 +105,25 @@ wrdata single.txt {VO}
 .control
 set wr_singlescale
 set wr_vecnames
-save {VO} {VBL} {HIT}
+save {VO} {VBL} {HIT} {DEVICES}
+{self.settled(name)}
 tran 20p 250n 0 20p
 wrdata {name}.txt {VO} {VBL} {HIT}
+{self.started(name)}
 .endc"""
         (data,) = self.run(name, body, [f"{name}.txt"])
         return data
+
+    def settled(self, name):
+        # the op at the train's mean is the settled state that each record must start from
+        (self.folder / f"start_{name}.txt").unlink(missing_ok=True)
+        return "op\n" + "\n".join(start.control(path=f"start_{name}.txt"))
+
+    def started(self, name):
+        return "\n".join(start.control(name, f"start_{name}.txt"))
+
+    def start_figures(self, *names):
+        return start.figures(*(self.folder / f"start_{name}.txt" for name in names))
 
     def trip(self):
         # inp - inn in mV at the first rising edge on a slow ramp
@@ -200,6 +216,8 @@ def timing(bench, dly, train, mips):
         if after:
             figures[f"toa{suffix}_ns"] = (after[0] - start) * 1e9
 
+    figures.update(bench.start_figures("single", "dark", "mip"))
+
     # dark-count jitter: the dark record's spread over the MIP's slope at the measured trip point
     if edges:
         level = vbl + trip_mv * 1e-3
@@ -220,7 +238,7 @@ def dark_jitter(spread, slope):
 def offset(bench, dly):
     pe_mv = bench.photoelectron(dly)
     trip_mv = bench.trip()
-    return {"pe_mv": pe_mv, "trip_mv": trip_mv, "trip_pe": trip_mv / pe_mv}
+    return {"pe_mv": pe_mv, "trip_mv": trip_mv, "trip_pe": trip_mv / pe_mv, **bench.start_figures("single")}
 
 
 def main(argv=None):
@@ -238,7 +256,7 @@ def main(argv=None):
             bench.suffix = "_slow"
             args.train = "mip_slow" if args.train == "mip" else args.train
         figures = offset(bench, args.delay) if args.offset else timing(bench, args.delay, args.train, args.mips)
-    except (BenchError, measure.MeasureError, wrdata.WrdataError) as error:
+    except (BenchError, measure.MeasureError, wrdata.WrdataError, start.StartError) as error:
         print(f"timing bench failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():

@@ -76,6 +76,7 @@ def test_cancel_figures(monkeypatch, cases):
     assert result["rms_on_ua"] == pytest.approx(1.0, rel=1e-9)
     assert result["rms_off_ua"] == pytest.approx(4.0, rel=1e-9)
     assert result["ratio"] == pytest.approx(0.25, rel=1e-9)
+    assert (result["start_ma"], result["start_pct"]) == pytest.approx((0.6, -5.0))
 
 
 def test_delay_figures(monkeypatch, cases):
@@ -83,6 +84,7 @@ def test_delay_figures(monkeypatch, cases):
     for code, expected in enumerate([0.15, 0.40, 0.55, 0.80]):
         assert result[f"d{code}_ns"] == pytest.approx(expected, abs=1e-9)
     assert result["step_min_ns"] == pytest.approx(0.15, abs=1e-9)
+    assert result["start_pct"] == pytest.approx(-5.0)
 
 
 def test_input_figure(monkeypatch, cases):
@@ -103,6 +105,7 @@ def test_supply_figures(monkeypatch, cases):
     result = figures(monkeypatch, cases / "post_supply", "supply")
     assert result["rt_ohm"] == pytest.approx(1500.0, rel=1e-9)
     assert result["peak_ua"] == pytest.approx(2.0, rel=1e-9)
+    assert result["start_pct"] == pytest.approx(-5.0)
 
 
 @pytest.mark.parametrize("vdd, mw", [(None, 9.0), (1.71, 8.55)])
@@ -110,6 +113,7 @@ def test_power_figures(monkeypatch, cases, vdd, mw):
     result = figures(monkeypatch, cases / "post_power", "power", vdd)
     assert result["ma"] == pytest.approx(5.0, rel=1e-9)
     assert result["mw"] == pytest.approx(mw, rel=1e-9)
+    assert result["start_pct"] == pytest.approx(-5.0)
 
 
 def two_stage_return_ratio(freq, second_cap):
@@ -179,3 +183,13 @@ def test_bench_with_a_garbled_file_fails(monkeypatch, cases, tmp_path, bench, na
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(wrdata.WrdataError):
         post.BENCHES[bench]()
+
+
+@pytest.mark.parametrize("bench", ["cancel", "delay", "supply", "power"])
+def test_record_without_its_start_fails(monkeypatch, cases, tmp_path, capsys, bench):
+    case = tmp_path / bench
+    shutil.copytree(cases / f"post_{bench}", case)
+    (case / "start.txt").unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(case))
+    assert post.main([bench]) == 1
+    assert "no start file" in capsys.readouterr().err

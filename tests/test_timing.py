@@ -93,9 +93,9 @@ class CannedBench(timing.Bench):
             shutil.copy(self.case / "transfer.log", self.folder / "transfer.log")
             return
         self.codes[path.stem] = path.read_text()
-        source = self.case / f"{path.stem}.txt"
-        if source.exists():
-            shutil.copy(source, self.folder / source.name)
+        for source in (self.case / f"{path.stem}.txt", self.case / f"start_{path.stem}.txt"):
+            if source.exists():
+                shutil.copy(source, self.folder / source.name)
 
 
 @pytest.fixture
@@ -128,6 +128,9 @@ def test_timing_figures(bench):
     assert result["hits"] == 3
     assert result["toa_ns"] == pytest.approx(2.5, rel=1e-9)
     assert "toa1_ns" not in result
+    # settled 0.6 mA; the dark record starts 12 uA under it, the others above
+    assert result["start_ma"] == pytest.approx(0.6)
+    assert result["start_pct"] == pytest.approx(-2.0)
     # 2 mV of dark spread over the MIP's 0.1 V/ns at vbl plus the 3 mV trip point
     assert result["jitter_ps"] == pytest.approx(20.0, rel=1e-6)
 
@@ -142,13 +145,14 @@ def test_timing_figures_of_two_mips(bench):
 
 def test_offset_figures(bench):
     result = timing.offset(bench, 2)
-    assert result == pytest.approx({"pe_mv": 2.0, "trip_mv": 3.0, "trip_pe": 1.5}, rel=1e-9)
+    assert result == pytest.approx({"pe_mv": 2.0, "trip_mv": 3.0, "trip_pe": 1.5, "start_ma": 0.6,
+                                    "start_pct": 1.0}, rel=1e-9)
 
 
 def test_main_prints_the_figures(monkeypatch, bench, capsys):
     monkeypatch.setattr(timing, "Bench", lambda: bench)
     assert timing.main(["--offset"]) == 0
-    assert capsys.readouterr().out == "pe_mv = 2\ntrip_mv = 3\ntrip_pe = 1.5\n"
+    assert capsys.readouterr().out == "pe_mv = 2\ntrip_mv = 3\ntrip_pe = 1.5\nstart_ma = 0.6\nstart_pct = 1\n"
 
 
 def test_main_fails_on_a_garbled_transfer(monkeypatch, bench, tmp_path, capsys):
@@ -198,3 +202,13 @@ def test_slow_dark_plays_the_start_of_life_trains(monkeypatch, bench, capsys):
     assert "xtrain cathode cell ct_train_mip_slow\n" in bench.codes["mip"]
     assert "xtrain cathode cell ct_train_single_slow\n" in bench.codes["single"]
     assert "hits = 3\n" in capsys.readouterr().out
+
+
+def test_a_record_without_its_start_fails(monkeypatch, bench, tmp_path, capsys):
+    case = tmp_path / "case"
+    shutil.copytree(bench.case, case)
+    (case / "start_dark.txt").unlink()
+    bench.case = case
+    monkeypatch.setattr(timing, "Bench", lambda: bench)
+    assert timing.main([]) == 1
+    assert "start_dark.txt" in capsys.readouterr().err

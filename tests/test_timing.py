@@ -166,14 +166,15 @@ def test_main_fails_on_a_garbled_transfer(monkeypatch, bench, tmp_path, capsys):
     assert "garbled" in capsys.readouterr().err
 
 
-def test_main_fails_without_a_record(monkeypatch, bench, tmp_path, capsys):
+@pytest.mark.parametrize("name", ["mip.txt", "start_dark.txt"])
+def test_main_fails_without_a_record_or_its_start(monkeypatch, bench, tmp_path, capsys, name):
     case = tmp_path / "case"
     shutil.copytree(bench.case, case)
-    (case / "mip.txt").unlink()
+    (case / name).unlink()
     bench.case = case
     monkeypatch.setattr(timing, "Bench", lambda: bench)
     assert timing.main([]) == 1
-    assert "mip.txt" in capsys.readouterr().err
+    assert name in capsys.readouterr().err
 
 
 @pytest.mark.parametrize("line", ["transfer x", f"{timing.VO} = abc", f"{timing.VBL} = nan"])
@@ -202,13 +203,3 @@ def test_slow_dark_plays_the_start_of_life_trains(monkeypatch, bench, capsys):
     assert "xtrain cathode cell ct_train_mip_slow\n" in bench.codes["mip"]
     assert "xtrain cathode cell ct_train_single_slow\n" in bench.codes["single"]
     assert "hits = 3\n" in capsys.readouterr().out
-
-
-def test_a_record_without_its_start_fails(monkeypatch, bench, tmp_path, capsys):
-    case = tmp_path / "case"
-    shutil.copytree(bench.case, case)
-    (case / "start_dark.txt").unlink()
-    bench.case = case
-    monkeypatch.setattr(timing, "Bench", lambda: bench)
-    assert timing.main([]) == 1
-    assert "start_dark.txt" in capsys.readouterr().err

@@ -301,3 +301,73 @@ def disc_constants(overdrives, delays, start_overdrive):
     width = math.exp(0.5 * (low + high))
     start = 0.5 * (1 + math.tanh(start_overdrive / width))
     return fast / _half_time(large, width, start), width
+
+
+def _softplus(u):
+    return np.maximum(u, 0) + np.log1p(np.exp(-np.abs(u)))
+
+
+def knee_current(voltage, i_knee, v_knee, v_slope, power):
+    """Shunt current at `voltage` (iout over in) of a knee that sits v_knee under in."""
+    return i_knee * _softplus((np.asarray(voltage) + v_knee) / v_slope) ** power
+
+
+def knee_slope(voltage, i_knee, v_knee, v_slope, power):
+    u = (voltage + v_knee) / v_slope
+    return float(i_knee * power * _softplus(u) ** (power - 1) * 0.5 * (1 + math.tanh(u / 2)) / v_slope)
+
+
+def fit_knee(voltage, current):
+    """i_knee, v_knee, v_slope and power of the shunt's soft knee, relative error, with its rms.
+
+    The start is the square law (power 2), with v_slope from the exponential at the low end and the
+    knee from the line through the square root of the current at the high end.
+    """
+    voltage, current = _finite("knee", voltage, current)
+    if len(voltage) < 10:
+        raise FitError(f"knee: {len(voltage)} points, at least 10 needed")
+    if np.any(np.diff(voltage) <= 0):
+        raise FitError("knee: the voltages must increase")
+    if np.any(current <= 0):
+        raise FitError("knee: every current must be positive")
+    if np.any(np.diff(current) <= 0):
+        raise FitError("knee: the current does not rise with the voltage")
+
+    rise = np.polyfit(voltage[:5], np.log(current[:5]), 1)[0]
+    slope, intercept = np.polyfit(voltage[-5:], np.sqrt(current[-5:]), 1)
+    v_slope = 2 / rise
+    v_knee = intercept / slope
+    if v_knee <= 0:
+        raise FitError(f"knee: the knee lies {-v_knee:.3g} V above in, not under it")
+    start = [(slope * v_slope) ** 2, v_knee, v_slope, 2.0]
+    parameters, rms = levenberg(lambda p: knee_current(voltage, *p) / current - 1, start)
+    return (*(float(value) for value in parameters), rms)
+
+
+def mean_admittance(freq, rate, conductance, capacitance):
+    s = 2j * np.pi * np.asarray(freq)
+    return rate / s + conductance + s * capacitance
+
+
+def fit_mean_admittance(freq, admittance):
+    """rate, conductance and capacitance of rate / s + g + s c, the mean loop's admittance at iout.
+
+    The rate is the sink's current per second per volt on iout, the loop's integrator seen from
+    outside. The error is relative to the admittance.
+    """
+    freq, admittance = _finite("mean admittance", freq, admittance)
+    _frequencies("mean admittance", freq, 5)
+    omega = 2 * np.pi * freq
+    rate = float(-admittance[0].imag * omega[0])
+    capacitance = float(admittance[-1].imag / omega[-1])
+    conductance = float(np.median(admittance.real))
+    if not (rate > 0 and capacitance > 0 and conductance > 0):
+        raise FitError("mean admittance: the data is not inductive at the low end, capacitive at the "
+                       "high end and lossy between")
+
+    def error(parameters):
+        relative = mean_admittance(freq, *parameters) / admittance - 1
+        return np.concatenate([relative.real, relative.imag])
+
+    (rate, conductance, capacitance), rms = levenberg(error, [rate, conductance, capacitance])
+    return float(rate), float(conductance), float(capacitance), rms

@@ -28,8 +28,15 @@ I_UNIT = 1e-3
 SMOOTH = 0.01
 
 # frequency ranges of the fits
-FIT_LOW = {"dled": 1e4, "input": 1e6, "conveyor": 1e6, "tia": 1e6}
-FIT_HIGH = {"dled": 1.2e9, "input": 1.5e9, "conveyor": 7e8, "tia": 1.5e9}
+# The conveyor's fits stop at 300 MHz. Above it the sensor's capacitance takes nearly all of the input
+# current, and the conveyor's input resonance near 500 MHz has no place in the model's form, so a wider
+# band only spoils the fit below it (at ss_cold the output fit to 700 MHz fails).
+FIT_LOW = {"dled": 1e4, "input": 1e6, "conveyor": 1e6, "tia": 1e6, "mean": 1e5}
+FIT_HIGH = {"dled": 1.2e9, "input": 3e8, "conveyor": 3e8, "tia": 1.5e9, "mean": 3e8}
+
+# shunt current, read from the device because the sink beside it rails in the sweep
+SHUNT = "@m.xmean.xmsh.msky130_fd_pr__pfet_01v8_lvt[id]"
+SHUNT_SWEEP = (-0.1, 0.45, 5e-3)
 
 # jitter records: dark seeds and the smooth MIP
 JITTER_SEEDS = tuple(range(7001, 7051))
@@ -164,20 +171,38 @@ ibias vdd ibias 20u
 xbias ibias vbn vbp vri vbl vdd 0 ct_bias"""
 
     def conveyor_run(self, dark):
-        # the dled and the tia load the conveyor as in the channel
+        # ct_mean, the dled and the tia load the conveyor as in the channel
         return self.deck("conveyor", f"""{self.common()}
 iin 0 in dc {dark} ac 1
 xconveyor in in iout vri vbp vbn vdd 0 ct_conveyor
-vout iout iin 0
+vout iout load 0
+vmean load mean 0
+xmean mean in vbn vbp vdd 0 ct_mean
+vdled load iin 0
 xdled iin sum 0 0 0 0 vdd vbp vbn vdd 0 ct_dled
 xtia sum vo vo vbl vbn vdd 0 ct_tia
 .control
 op
-print v(in) i(vout)
+print v(in) v(load) i(vout) i(vmean) i(vdled) {SHUNT}
 ac dec 20 100k 3g
 set wr_singlescale
 set wr_vecnames
-wrdata conveyor.txt v(in) i(vout)
+wrdata conveyor.txt v(in) i(vout) v(load) i(vmean)
+.endc""")
+
+    def shunt_run(self, v_in, v_load):
+        # in held at its operating point, iout swept about its own
+        low, high, step = v_load + SHUNT_SWEEP[0], v_load + SHUNT_SWEEP[1], SHUNT_SWEEP[2]
+        return self.deck("shunt", f"""{self.common()}
+vin in 0 {v_in}
+vload load 0 {v_load}
+xmean load in vbn vbp vdd 0 ct_mean
+.control
+set wr_singlescale
+set wr_vecnames
+save {SHUNT}
+dc vload {low:.6g} {high:.6g} {step:.6g}
+wrdata shunt.txt {SHUNT}
 .endc""")
 
     def dled_run(self, current):
@@ -325,6 +350,7 @@ wrdata {name}.txt {MODEL_VO} {MODEL_HIT}
 
 
 DISC_OVERDRIVES = (2e-3, 10e-3)
+MEAN_NAMES = ("i_standing", "tau_loop", "i_sink", "g_sink", "c_out", "i_knee", "v_knee", "v_slope", "power")
 
 
 def model_cards(p, vdd):
@@ -338,6 +364,7 @@ def model_cards(p, vdd):
     return "\n".join([
         card("ct_conveyor_model", "ct_conveyor_va",
              ["v_in", "r_in", "l_in", "g_cg", "c_in", "i_bias", "gain", "f_out", "q_out"]),
+        card("ct_mean_model", "ct_mean_va", [*MEAN_NAMES, "beta", "v_t"], f" v_smooth={SMOOTH}"),
         card("ct_dled_model", "ct_dled_va", dled, f" v_smooth={SMOOTH}"),
         card("ct_tia_model", "ct_tia_va", ["v_sum", "r_sum", "r_t", "f_t", "q_t", "v_out", "v_bl"]),
         card("ct_dac_model", "ct_dac_va", ["i_lsb", "i_pedestal"]),
@@ -352,6 +379,22 @@ def dark_current():
     return json.loads(path.read_text())["trains"]["dark"]["mean_current_ma"] * 1e-3
 
 
+def mean_parameters(op, freq, admittance, sweep, shunt, g_d):
+    """ct_mean's parameters from the loaded conveyor's operating point and admittance into ct_mean,
+    the shunt's current on the sweep of iout, and the model diode's conductance g_d.
+    """
+    rate, conductance, c_out, rms_mean = fit.fit_mean_admittance(freq, admittance)
+    *knee, rms_shunt = fit.fit_knee(np.asarray(sweep) - op["v(in)"], shunt)
+    shunt_slope = fit.knee_slope(op["v(load)"] - op["v(in)"], *knee)
+    p = {"i_standing": op["i(vdled)"], "i_sink": op["i(vmean)"] - op[SHUNT], "c_out": c_out,
+         "g_sink": conductance - shunt_slope}
+    p.update(zip(("i_knee", "v_knee", "v_slope", "power"), knee))
+
+    # the loop seen through the model's own diode
+    p["tau_loop"] = g_d / rate
+    return p, {"mean_fit_rms": rms_mean, "shunt_fit_rms": rms_shunt}
+
+
 def extract(bench):
     """Every block parameter of the model from transistor runs at this corner."""
     dark = dark_current()
@@ -360,8 +403,8 @@ def extract(bench):
     p = {}
 
     # conveyor
-    op = printed(bench.log("conveyor"), ["v(in)", "i(vout)"])
-    data = bench.table("conveyor.txt", "v(in)", "i(vout)")
+    op = printed(bench.log("conveyor"), ["v(in)", "v(load)", "i(vout)", "i(vmean)", "i(vdled)", SHUNT])
+    data = bench.table("conveyor.txt", "v(in)", "i(vout)", "v(load)", "i(vmean)")
     p["i_bias"] = op["i(vout)"] - dark
     r_in, l_in, g_cg, c_in, rms_in = fit.fit_input(*band(data, "v(in)", "input"))
     p.update(r_in=r_in, l_in=l_in, g_cg=g_cg, c_in=c_in)
@@ -381,9 +424,9 @@ def extract(bench):
     p["i_lsb"], intercept, p["dac_inl"] = fit.fit_line(np.arange(64), currents)
     p["i_pedestal"] = -intercept
 
-    # dled, its tia load and the discriminator
-    current = op["i(vout)"]
-    paths = [bench.dled_run(current), bench.tia_run(current)]
+    # dled and its tia load at the diode's standing current, and the shunt
+    current = op["i(vdled)"]
+    paths = [bench.dled_run(current), bench.tia_run(current), bench.shunt_run(op["v(in)"], op["v(load)"])]
     bench.simulate_all(paths)
     sweep = bench.table("dled_dc.txt", "v(iin)", "i(vsum)")
     near = np.abs(sweep[sweep.scale] / current - 1) <= 0.25
@@ -400,6 +443,14 @@ def extract(bench):
     operating = printed(bench.log("dled"), ["v(iin)", "i(vsum)"])
     p["i_offset"] = operating["i(vsum)"] - residual * current
     fits["dled_fit_rms"] = rms_dled
+
+    # mean loop and shunt
+    freq, load = band(data, "v(load)", "mean")
+    shunt = bench.table("shunt.txt", SHUNT)
+    mean, mean_fits = mean_parameters(op, freq, band(data, "i(vmean)", "mean")[1] / load,
+                                      shunt[shunt.scale], shunt[SHUNT], g_d)
+    p.update(mean)
+    fits.update(mean_fits)
 
     op = printed(bench.log("tia"), ["v(sum)", "v(vo)", "v(vbl)", "i(vsense)"])
     data = bench.table("tia.txt", "v(vo)", "v(sum)", "i(vsense)")
@@ -504,9 +555,9 @@ def jitter(bench, p, code, seeds=JITTER_SEEDS):
     return np.array(times), early
 
 
-ALL_PARAMETERS = ("v_in", "r_in", "l_in", "g_cg", "c_in", "i_bias", "gain", "f_out", "q_out", "beta", "v_t",
-                  "k_direct", "k_delayed", "i_offset", *fit.DLED_NAMES, "v_sum", "r_sum", "r_t", "f_t",
-                  "q_t", "v_out", "v_bl", "i_lsb", "i_pedestal", "v_trip", "v_hyst", "v_width", "tau",
+ALL_PARAMETERS = ("v_in", "r_in", "l_in", "g_cg", "c_in", "i_bias", "gain", "f_out", "q_out", *MEAN_NAMES,
+                  "beta", "v_t", "k_direct", "k_delayed", "i_offset", *fit.DLED_NAMES, "v_sum", "r_sum", "r_t",
+                  "f_t", "q_t", "v_out", "v_bl", "i_lsb", "i_pedestal", "v_trip", "v_hyst", "v_width", "tau",
                   "t_hold")
 
 
@@ -532,7 +583,8 @@ def main(argv=None):
         bench = Bench()
         p, fits = extract(bench)
         (bench.folder / PARAMETERS).write_text(json.dumps(
-            {"corner": bench.folder.name, "vdd": bench.vdd, "parameters": p, "fits": fits}, indent=2) + "\n")
+            {"corner": bench.folder.name, "vdd": bench.vdd, "header": bench.header, "netlist": bench.netlist,
+             "parameters": p, "fits": fits}, indent=2) + "\n")
         model, transistors = cancellation(bench, p)
         pe, baseline, code, thr_pe = model_threshold(bench, p)
         times, early = jitter(bench, p, code)

@@ -29,6 +29,10 @@ SCAN_CODES = tuple(range(64))
 SCAN_SEEDS = (8301, 8302, 8303, 8304)
 SCAN_DURATION = 2e-6
 
+# two MIPs at 50 and 150 ns, transistors against the model
+TWO_MIP_TRAIN = "twomip"
+TWO_MIP_STARTS = (50e-9, timing.MIP_START)
+
 # Output is interpolated onto this grid, so the long records stay small; a firing lasts 30 ns.
 OUTPUT_STEP = 100e-12
 
@@ -60,6 +64,22 @@ class Records(model.Bench):
         data = wrdata.read(self.folder / f"{name}.txt")
         time = data[data.scale]
         return [model.firing_edges(time, data[f"v(hit{k})"], self.vdd) for k in range(count)]
+
+    def transistor_record(self, name, train, dly, code):
+        if not (self.header and self.netlist):
+            raise model.ModelError("the transistor record needs the kit header and cells of a model bench run")
+        return self.deck(name, self.channel(train, dly, 1, code) + f"""
+.control
+set wr_singlescale
+set wr_vecnames
+save {timing.HIT}
+tran 20p {model.RECORD:.6g} 0 20p
+wrdata {name}.txt {timing.HIT}
+.endc""")
+
+    def transistor_firings(self, name):
+        data = wrdata.read(self.folder / f"{name}.txt", [timing.HIT])
+        return model.firing_edges(data[data.scale], data[timing.HIT], self.vdd)
 
 
 def write_train(folder, name, seed, duration, mip_starts=(), mip_seed=None):
@@ -180,7 +200,31 @@ def scan(bench, parameters, levels, seeds=SCAN_SEEDS):
     return result
 
 
-RECORDS = {"trains": five_mip_trains, "false": false_firing, "scan": scan}
+def arrival_times(edges, starts):
+    """Time from each start to the first firing at or after it, None where there is none."""
+    times = []
+    for start in starts:
+        later = [edge for edge in edges if edge >= start]
+        times.append(min(later) - start if later else None)
+    return times
+
+
+def two_mips(bench, parameters, levels):
+    code = levels[model.DEFAULT_DELAY]["code"]
+    paths = [bench.transistor_record("twomip_transistors", TWO_MIP_TRAIN, model.DEFAULT_DELAY, code),
+             bench.channels("twomip_model", parameters, model.TRAINS / f"{TWO_MIP_TRAIN}.spice", TWO_MIP_TRAIN,
+                            [(model.DEFAULT_DELAY, code)], model.RECORD)]
+    bench.simulate_all(paths)
+    result = {"delay": model.DEFAULT_DELAY, "code": code}
+    for kind, edges in (("transistors", bench.transistor_firings("twomip_transistors")),
+                        ("model", bench.firings("twomip_model", 1)[0])):
+        times = arrival_times(list(edges), TWO_MIP_STARTS)
+        result[kind] = {"hits": len(edges), "firings_ns": [edge * 1e9 for edge in edges],
+                        "toa_ns": [None if time is None else time * 1e9 for time in times]}
+    return result
+
+
+RECORDS = {"trains": five_mip_trains, "false": false_firing, "scan": scan, "twomip": two_mips}
 
 
 def main(argv=None):
@@ -201,6 +245,7 @@ def main(argv=None):
         if missing:
             raise model.ModelError(f"{args.parameters}: missing {', '.join(missing)}")
         bench = Records(args.out / args.record, saved["vdd"])
+        bench.header, bench.netlist = saved.get("header"), saved.get("netlist")
         levels = thresholds(bench, parameters)
         result = RECORDS[args.record](bench, parameters, levels)
     except (model.ModelError, fit.FitError, measure.MeasureError, wrdata.WrdataError, trains.TrainError,

@@ -6,6 +6,8 @@
 // because OpenVAF compiles the event and delay operators but gives wrong results with them.
 
 `define SMOOTH_STEP(x, width) (0.5 * (1 + tanh((x) / (width))))
+`define SQUARE_LAW(v, threshold, smooth, gain) \
+  ((gain) * pow(0.5 * ((v) - (threshold) + sqrt(((v) - (threshold)) * ((v) - (threshold)) + (smooth) * (smooth))), 2))
 
 module ct_conveyor_va(in, iout, vss);
   inout in, iout, vss;
@@ -37,6 +39,51 @@ module ct_conveyor_va(in, iout, vss);
     I(y, vss) <+ ddt(V(y, vss)) / w - V(z, vss);
     I(z, vss) <+ ddt(V(z, vss)) / w + V(z, vss) / q_out + V(y, vss) - gain * i_total / i_unit;
     I(iout, vss) <+ -(i_unit * V(y, vss) + i_bias);
+  end
+endmodule
+
+module ct_mean_va(iout, in, vss);
+  inout iout, in, vss;
+  electrical iout, in, vss;
+  electrical loop;
+
+  // loop and sink
+  parameter real i_standing = 0.58e-3 from (0:inf);
+  parameter real tau_loop = 10e-6 from (0:inf);
+  parameter real i_sink = 1.45e-3;
+  parameter real g_sink = 0;
+  parameter real c_out = 0.5e-12 from [0:inf);
+
+  // shunt
+  parameter real i_knee = 0.2e-3 from (0:inf);
+  parameter real v_knee = 0.23;
+  parameter real v_slope = 0.077 from (0:inf);
+  parameter real power = 2 from (0:inf);
+
+  // the dled's input diode, as its own card gives it
+  parameter real beta = 0.02 from (0:inf);
+  parameter real v_t = 0.5;
+  parameter real v_smooth = 0.01 from (0:inf);
+  parameter real i_unit = 1e-3 from (0:inf);
+
+  real overdrive, v_set, u, soft;
+
+  analog begin
+    // diode voltage at the standing current, the square law inverted
+    overdrive = sqrt(i_standing / beta);
+    v_set = v_t + overdrive - v_smooth * v_smooth / (4 * overdrive);
+
+    // The state is the sink's departure from i_sink, so a record that starts at the dark mean
+    // starts with the loop at rest.
+    I(loop, vss) <+ tau_loop * ddt(V(loop, vss))
+                    - (`SQUARE_LAW(V(iout, vss), v_t, v_smooth, beta) - i_standing) / i_unit;
+
+    // shunt, a soft knee v_knee under in
+    u = (V(iout, in) + v_knee) / v_slope;
+    soft = max(u, 0) + ln(1 + exp(-abs(u)));
+
+    I(iout, vss) <+ i_sink + i_unit * V(loop, vss) + g_sink * (V(iout, vss) - v_set)
+                    + i_knee * pow(soft, power) + c_out * ddt(V(iout, vss));
   end
 endmodule
 
@@ -73,14 +120,6 @@ module ct_dled_va(iin, sum, vss);
 
   real c_delay, i_direct, i_delayed;
 
-  analog function real law;
-    input v, threshold, smooth, gain;
-    real v, threshold, smooth, gain;
-    begin
-      law = gain * pow(0.5 * (v - threshold + sqrt((v - threshold) * (v - threshold) + smooth * smooth)), 2);
-    end
-  endfunction
-
   analog begin
     case (code)
       0: c_delay = c_tap0;
@@ -90,7 +129,7 @@ module ct_dled_va(iin, sum, vss);
     endcase
 
     // input diode and its gate
-    I(iin, vss) <+ law(V(iin, vss), v_t, v_smooth, beta) + c_gate * ddt(V(iin, vss));
+    I(iin, vss) <+ `SQUARE_LAW(V(iin, vss), v_t, v_smooth, beta) + c_gate * ddt(V(iin, vss));
 
     // rc networks
     // The disabled path's 500 kOhm does not load the gate, and the port data fix only its time
@@ -105,8 +144,8 @@ module ct_dled_va(iin, sum, vss);
     end
 
     // copies
-    i_direct = k_direct * law(V(gdd, vss), v_t, v_smooth, beta);
-    i_delayed = k_delayed * law(V(gdl, vss), v_t, v_smooth, beta);
+    i_direct = k_direct * `SQUARE_LAW(V(gdd, vss), v_t, v_smooth, beta);
+    i_delayed = k_delayed * `SQUARE_LAW(V(gdl, vss), v_t, v_smooth, beta);
 
     // inverting mirror
     I(mirror1, vss) <+ V(mirror1, vss) - i_delayed / i_unit + tau_mirror * ddt(V(mirror1, vss));

@@ -220,3 +220,92 @@ def test_disc_constants_refuse_a_delay_that_does_not_fall():
         fit.disc_constants((10e-3, 2e-3), (2e-9, 1e-9), -30e-3)
     with pytest.raises(FitError):
         fit.disc_constants((2e-3, 10e-3), (2e-9, 1e-9), 10e-3)
+
+
+# shunt knee
+
+KNEE = (75e-6, 0.295, 0.094, 2.78)
+
+
+def test_knee_recovers_its_parameters():
+    voltage = np.linspace(-0.47, 0.08, 111)
+    found = fit.fit_knee(voltage, fit.knee_current(voltage, *KNEE))
+    assert found[:4] == pytest.approx(KNEE, rel=1e-5)
+    assert found[4] < 1e-8
+
+
+def test_knee_recovers_the_square_law():
+    voltage = np.linspace(-0.47, 0.08, 111)
+    square = (0.196e-3, 0.231, 0.077, 2.0)
+    assert fit.fit_knee(voltage, fit.knee_current(voltage, *square))[:4] == pytest.approx(square, rel=1e-5)
+
+
+def test_knee_slope_is_the_derivative():
+    step = 1e-6
+    for voltage in (-0.37, -0.2, 0.0):
+        slope = (fit.knee_current(voltage + step, *KNEE) - fit.knee_current(voltage - step, *KNEE)) / (2 * step)
+        assert fit.knee_slope(voltage, *KNEE) == pytest.approx(slope, rel=1e-6)
+
+
+def test_knee_is_exponential_below_and_a_power_above():
+    # far below the knee the current rises e-fold in v_slope / power, far above as (x / v_slope)^power
+    low = fit.knee_current(np.array([-1.5, -1.5 + KNEE[2] / KNEE[3]]), *KNEE)
+    assert low[1] / low[0] == pytest.approx(math.e, rel=1e-3)
+    high = fit.knee_current(np.array([1.5 - KNEE[1]]), *KNEE)[0]
+    assert high == pytest.approx(KNEE[0] * (1.5 / KNEE[2]) ** KNEE[3], rel=1e-6)
+
+
+def refused(function, *cases):
+    for arguments in cases:
+        with pytest.raises(FitError):
+            function(*arguments)
+
+
+def test_knee_refuses_garbled_or_short_data():
+    voltage = np.linspace(-0.47, 0.08, 111)
+    current = fit.knee_current(voltage, *KNEE)
+    garbled = current.copy()
+    garbled[40] = np.nan
+    refused(fit.fit_knee, (voltage, garbled), (voltage[:9], current[:9]), (voltage, current[:-1]),
+            (voltage[::-1], current[::-1]), (voltage, -current))
+
+
+def test_knee_refuses_a_current_that_does_not_rise_or_a_knee_above_in():
+    voltage = np.linspace(-0.47, 0.08, 111)
+    wide = np.linspace(-0.2, 0.6, 81)
+    refused(fit.fit_knee, (voltage, np.full(111, 1e-6)),
+            (wide, fit.knee_current(wide, 0.196e-3, -0.2, 0.077, 2.0)))
+
+
+# mean loop admittance
+
+MEAN = (360.0, 2.1e-4, 0.69e-12)
+
+
+def test_mean_admittance_recovers_rate_conductance_and_capacitance():
+    freq = np.logspace(5, 8.5, 50)
+    *found, rms = fit.fit_mean_admittance(freq, fit.mean_admittance(freq, *MEAN))
+    assert found == pytest.approx(MEAN, rel=1e-6)
+    assert rms < 1e-8
+
+
+def test_mean_admittance_is_inductive_below_and_capacitive_above():
+    low, high = fit.mean_admittance(np.array([1e3, 1e9]), *MEAN)
+    assert low.imag == pytest.approx(-360.0 / (2 * np.pi * 1e3))
+    assert high.imag == pytest.approx(2 * np.pi * 1e9 * 0.69e-12, rel=1e-3)
+    assert low.real == high.real == pytest.approx(2.1e-4)
+
+
+def test_mean_admittance_refuses_garbled_or_missing_data():
+    freq = np.logspace(5, 8.5, 50)
+    admittance = fit.mean_admittance(freq, *MEAN)
+    garbled = admittance.copy()
+    garbled[7] = np.inf
+    refused(fit.fit_mean_admittance, (freq, garbled), (freq[:-1], admittance), (freq[:3], admittance[:3]),
+            ([], []))
+
+
+def test_mean_admittance_refuses_a_node_without_the_loop():
+    freq = np.logspace(5, 8.5, 50)
+    with pytest.raises(FitError):
+        fit.fit_mean_admittance(freq, 2.1e-4 + 2j * np.pi * freq * 0.69e-12)

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from ct import model, trains
+from ct import fit, model, trains
 from ct.model import ModelError
 
 VDD = 1.8
@@ -145,3 +145,56 @@ def test_bench_figures_units():
 def test_bench_figures_refuse_a_single_firing():
     with pytest.raises(model.ModelError):
         model.bench_figures({"v_bl": 0.7}, {}, 0.3, 0.3, 1e-3, 0.6, 1, 60.0, [1e-9], 0)
+
+
+KNEE = (75e-6, 0.295, 0.094, 2.78)
+
+
+def mean_inputs(g_sink=9.4e-5):
+    op = {"v(in)": 1.233, "v(load)": 0.863, "i(vmean)": 1.457e-3, "i(vdled)": 0.577e-3,
+          model.SHUNT: 4.8e-6}
+    sweep = op["v(load)"] + np.arange(-0.1, 0.45, 5e-3)
+    shunt = fit.knee_current(sweep - op["v(in)"], *KNEE)
+    g_total = g_sink + fit.knee_slope(op["v(load)"] - op["v(in)"], *KNEE)
+    freq = np.logspace(5, 8.5, 50)
+    return op, freq, fit.mean_admittance(freq, 360.0, g_total, 0.69e-12), sweep, shunt
+
+
+def test_mean_parameters_known_answer():
+    op, freq, admittance, sweep, shunt = mean_inputs()
+    p, fits = model.mean_parameters(op, freq, admittance, sweep, shunt, 4.05e-3)
+    assert p["i_standing"] == pytest.approx(0.577e-3)
+    assert p["i_sink"] == pytest.approx(1.4522e-3)
+    # 4.05 mS of diode over a rate of 360 A/V/s
+    assert p["tau_loop"] == pytest.approx(11.25e-6, rel=1e-6)
+    assert p["g_sink"] == pytest.approx(9.4e-5, rel=1e-5)
+    assert p["c_out"] == pytest.approx(0.69e-12, rel=1e-6)
+    assert (p["i_knee"], p["v_knee"], p["v_slope"], p["power"]) == pytest.approx(KNEE, rel=1e-5)
+    assert sorted(p) == sorted(model.MEAN_NAMES)
+    assert fits["mean_fit_rms"] < 1e-8 and fits["shunt_fit_rms"] < 1e-8
+
+
+def test_mean_parameters_refuse_a_garbled_sweep_or_a_missing_value():
+    op, freq, admittance, sweep, shunt = mean_inputs()
+    shunt[12] = np.nan
+    with pytest.raises(fit.FitError):
+        model.mean_parameters(op, freq, admittance, sweep, shunt, 4.05e-3)
+    op, freq, admittance, sweep, shunt = mean_inputs()
+    log = "v(in) = 1.233\nv(load) = 0.863\ni(vmean) = 1.457e-03\ni(vdled) = 5.77e-04\n"
+    with pytest.raises(ModelError):
+        model.printed(log, ["v(in)", "v(load)", "i(vmean)", "i(vdled)", model.SHUNT])
+
+
+def test_printed_reads_a_device_current():
+    log = f"{model.SHUNT} = 4.811538e-06\n"
+    assert model.printed(log, [model.SHUNT]) == {model.SHUNT: pytest.approx(4.811538e-6)}
+
+
+def test_mean_card_carries_the_diode_law():
+    parameters = {name: 1.0 for name in model.ALL_PARAMETERS}
+    parameters.update(beta=7e-3, v_t=0.58)
+    cards = model.model_cards(parameters, VDD)
+    mean = cards.split(".model ct_mean_model ct_mean_va ", 1)[1].split(".model", 1)[0]
+    assert "beta=0.007" in mean and "v_t=0.58" in mean and f"v_smooth={model.SMOOTH}" in mean
+    for name in model.MEAN_NAMES:
+        assert f"{name}=1" in mean, name

@@ -128,3 +128,45 @@ def test_scan_rate_is_per_second_of_record(tmp_path, no_trains):
 def test_rate_refuses_an_empty_record(count, duration, seeds):
     with pytest.raises(records.model.ModelError):
         records.rate_mhz(count, duration, seeds)
+
+
+def test_arrival_times_take_the_first_firing_after_each_start():
+    times = records.arrival_times([20e-9, 53e-9, 60e-9, 152e-9], [50e-9, 150e-9])
+    assert times == pytest.approx([3e-9, 2e-9])
+    assert records.arrival_times([53e-9], [50e-9, 150e-9])[1] is None
+    # a firing that serves the first MIP late still counts for it
+    assert records.arrival_times([160e-9], [50e-9, 150e-9]) == pytest.approx([110e-9, 10e-9])
+
+
+class CannedTwoMips(CannedRecords):
+    def transistor_record(self, name, train, dly, code):
+        self.code = code
+        return name
+
+    def transistor_firings(self, name):
+        return np.array(self.edges[name])
+
+
+def test_two_mips_give_hits_and_arrivals_of_both(tmp_path):
+    bench = CannedTwoMips(tmp_path, {"twomip_transistors": [53.5e-9, 153.1e-9],
+                                     "twomip_model": [[53.0e-9, 90e-9, 153.4e-9]]})
+    levels = {records.model.DEFAULT_DELAY: {"code": 25}}
+    result = records.two_mips(bench, PARAMETERS, levels)
+    assert bench.code == 25 and result["code"] == 25
+    assert result["transistors"]["hits"] == 2 and result["model"]["hits"] == 3
+    assert result["transistors"]["toa_ns"] == pytest.approx([3.5, 3.1])
+    assert result["model"]["toa_ns"] == pytest.approx([3.0, 3.4])
+
+
+def test_two_mips_keep_a_missed_mip_as_none(tmp_path):
+    bench = CannedTwoMips(tmp_path, {"twomip_transistors": [53.5e-9], "twomip_model": [[]]})
+    result = records.two_mips(bench, PARAMETERS, {records.model.DEFAULT_DELAY: {"code": 25}})
+    assert result["transistors"]["toa_ns"][0] == pytest.approx(3.5)
+    assert result["transistors"]["toa_ns"][1] is None
+    assert result["model"] == {"hits": 0, "firings_ns": [], "toa_ns": [None, None]}
+
+
+def test_transistor_record_needs_the_kit(tmp_path):
+    bench = records.Records(tmp_path, 1.8)
+    with pytest.raises(records.model.ModelError):
+        bench.transistor_record("twomip_transistors", "twomip", 2, 25)

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ct import fit, measure, timing, trains, wrdata
+from ct import fit, measure, start, timing, trains, wrdata
 
 ROOT = timing.ROOT
 OSDI = ROOT / "build" / "model" / "coast_tick.osdi"
@@ -324,9 +324,11 @@ wrdata disc.txt {vectors} v(xdisc3.hyst)
 .control
 set wr_singlescale
 set wr_vecnames
-save {VO}
+save {VO} {timing.DEVICES}
+{self.settled(name)}
 tran 20p 250n 0 20p
 wrdata {name}.txt {VO}
+{self.started(name)}
 .endc""")
 
     def model_run(self, name, parameters, train_file, train, dly, en, code, duration=RECORD):
@@ -586,14 +588,16 @@ def main(argv=None):
             {"corner": bench.folder.name, "vdd": bench.vdd, "header": bench.header, "netlist": bench.netlist,
              "parameters": p, "fits": fits}, indent=2) + "\n")
         model, transistors = cancellation(bench, p)
+        starts = bench.start_figures("transistors_on", "transistors_off")
         pe, baseline, code, thr_pe = model_threshold(bench, p)
         times, early = jitter(bench, p, code)
     except (ModelError, timing.BenchError, fit.FitError, measure.MeasureError, wrdata.WrdataError,
-            trains.TrainError) as error:
+            trains.TrainError, start.StartError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
     figures = bench_figures(p, fits, model, transistors, pe, baseline, code, thr_pe, times, early)
+    figures.update(starts)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

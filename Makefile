@@ -6,7 +6,7 @@ PYTHON := $(CURDIR)/$(VENV)/bin/python3
 PACKAGES := numpy==2.2.6 pytest==8.3.5 gdstk==0.9.62
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all venv trains logic sizing layout model model-trains model-false model-scan test demo pending results crossings clean
+.PHONY: all venv trains logic sizing layout model model-trains model-false model-scan test demo pending results crossings loop-startup clean
 
 all: venv trains logic sizing layout model
 
@@ -87,6 +87,15 @@ crossings: all
 		$(PYTHON) -m ct.results --config crossings/crossings.toml --run build/crossings \
 		--crossings build/crossings.log --corners $(CROSSINGS) --command "make crossings" \
 		--commit "$$commit" doc/crossings_table.rst && exit $$status
+
+# outside CI: the mean loop's start-up from a ramp of vdd, at the typical and both cold corners
+STARTUP_CORNERS := tt,ss_cold,ff_cold
+
+loop-startup: all
+	mkdir -p build
+	status=0; signoff sim startup/startup.toml mean_startup --corner $(STARTUP_CORNERS) --samples 0 -j 2 \
+		--out build/startup > build/startup.log 2>&1 || status=$$?; \
+		cat build/startup.log; cp build/startup/spec/table.md build/startup_summary.md && exit $$status
 
 clean:
 	rm -rf build

@@ -130,8 +130,83 @@ def stability():
     return figures
 
 
+MEAN_NODE = "v(xchannel.xcore.xmean.nc)"
+MEAN_GATE = "v(xchannel.xcore.xmean.ng)"
+
+
+def return_ratio(closed, opened):
+    """Return ratio from the node voltage with the loop closed and with its return held at ground."""
+    return opened / closed - 1
+
+
+def filter_corner(freq, transfer):
+    """First frequency at which |transfer| falls 3 dB under its value at the lowest frequency."""
+    magnitude = np.abs(transfer) / np.abs(transfer[0])
+    below = np.flatnonzero(magnitude < np.sqrt(0.5))
+    if not len(below) or below[0] == 0:
+        raise measure.MeasureError(f"the transfer does not fall 3 dB inside {freq[0]:.4g} to {freq[-1]:.4g} Hz")
+    k = below[0]
+    return float(np.interp(np.sqrt(0.5), magnitude[k - 1:k + 1][::-1], freq[k - 1:k + 1][::-1]))
+
+
+def mean_loop():
+    figures = {}
+    margins = {}
+    for case in ("dark", "zero"):
+        closed = table(f"{case}_closed.txt", MEAN_NODE, MEAN_GATE)
+        opened = table(f"{case}_open.txt", MEAN_NODE)
+        freq = closed[closed.scale]
+        if len(freq) != len(opened[opened.scale]) or not np.allclose(freq, opened[opened.scale]):
+            raise wrdata.WrdataError(f"{opened.path}: frequencies differ from {closed.path}")
+        gain = return_ratio(closed[MEAN_NODE], opened[MEAN_NODE])
+        figures[f"gain_{case}"] = float(gain[0].real)
+        figures[f"filter_{case}_khz"] = filter_corner(freq, closed[MEAN_GATE] / closed[MEAN_NODE]) / 1e3
+        # a loop with the wrong sign or with no gain has no margin; its gain figure fails instead
+        try:
+            margins[case] = measure.phase_margin(freq, gain)
+        except measure.MeasureError as error:
+            print(f"mean_loop {case}: no phase margin, {error}", file=sys.stderr)
+    figures["mean_gain"] = min(figures["gain_dark"], figures["gain_zero"])
+    for case, margin in margins.items():
+        figures[f"pm_{case}_deg"] = margin.degrees
+        figures[f"ugf_{case}_khz"] = margin.crossover / 1e3
+        figures[f"tau_{case}_us"] = 1e6 / (2 * np.pi * margin.crossover)
+    if len(margins) == 2:
+        figures["mean_pm_deg"] = min(margin.degrees for margin in margins.values())
+        figures["mean_ugf_khz"] = min(margin.crossover for margin in margins.values()) / 1e3
+    return figures
+
+
+def settling_time(time, value, tolerance, settled):
+    """Time after which value stays within tolerance (a fraction) of the settled level."""
+    outside = np.flatnonzero(np.abs(value - settled) > tolerance * abs(settled))
+    if not len(outside):
+        return float(time[0])
+    if outside[-1] == len(time) - 1:
+        raise measure.MeasureError(f"the record ends {tolerance:.0%} away from {settled:.4g}")
+    return float(time[outside[-1] + 1])
+
+
+def mean_startup():
+    figures = {}
+    for case in ("dark", "zero"):
+        data = table(f"{case}_startup.txt", "diode")
+        time, diode = data[data.scale], data["diode"]
+        last = time >= 0.95 * time[-1]
+        settled = float(np.mean(diode[last]))
+        # the level read at the end must already be flat, or every time below is short
+        tail = time >= 0.8 * time[-1]
+        if np.max(np.abs(diode[tail] - settled)) > 0.002 * abs(settled):
+            raise measure.MeasureError(f"{data.path}: still moving in the last fifth of the record")
+        figures[f"settled_{case}_ma"] = settled * 1e3
+        figures[f"settle5_{case}_us"] = settling_time(time, diode, 0.05, settled) * 1e6
+        figures[f"settle1_{case}_us"] = settling_time(time, diode, 0.01, settled) * 1e6
+    return figures
+
+
 BENCHES = {"cancel": cancel, "delay": delay, "input": input, "noise": noise, "supply": supply,
-           "power": power, "stability": stability}
+           "power": power, "stability": stability, "mean_loop": mean_loop,
+           "mean_startup": mean_startup}
 
 
 def main(argv=None):

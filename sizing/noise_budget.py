@@ -25,7 +25,7 @@ CORNERS = {
     "ff_hot_low_supply": ("ff", "low", "low", 85, 1.71),
 }
 
-CELLS = ("ct_bias", "ct_conveyor", "ct_dled", "ct_tia", "ct_dac", "ct_disc")
+CELLS = ("ct_bias", "ct_conveyor", "ct_mean", "ct_dled", "ct_tia", "ct_dac", "ct_disc")
 
 CONVEYOR = {
     "xma1": "auxiliary pair", "xma2": "auxiliary pair",
@@ -39,7 +39,7 @@ CONVEYOR = {
 GROUPS = ("auxiliary pair", "tail", "fold sources", "fold cascodes", "nmos load", "common gate and bias",
           "conveyor bias and clamp", "dled direct copy", "dled delayed copy", "dled diode",
           "dled inverting mirror", "dled gate resistors", "dled gate switches", "dled disabled path",
-          "dled bias", "resistors", "tia", "bias", "dac", "sensor", "other")
+          "dled bias", "mean loop", "resistors", "tia", "bias", "dac", "sensor", "other")
 
 
 def header(corner):
@@ -153,6 +153,8 @@ def group_of(name, dled):
         if device not in dled:
             raise KeyError(f"{device} is not in the ct_dled netlist")
         return dled_group(*dled[device])
+    if block == "xmean":
+        return "mean loop"
     if resistor:
         return "resistors"
     if block == "xconveyor":

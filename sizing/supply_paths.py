@@ -24,7 +24,7 @@ VO = "v(xchannel.vo)"
 VBL = "v(xchannel.xcore.vbl)"
 
 MIRROR_NODES = {"pd", "pd_m", "ps_out", "vcp", "vcp_d"}
-VBP_GROUPS = {"conv_xmib", "conv_rest", "dled_rest", "dac", "disc"}
+VBP_GROUPS = {"conv_xmib", "conv_rest", "mean", "dled_rest", "dac", "disc"}
 
 
 def logical_lines(text):
@@ -88,7 +88,7 @@ def group_of(cell, line):
         if nodes & MIRROR_NODES or nodes == {"vdd"}:
             return "mirror"
         return "dled_rest"
-    return {"ct_tia": "tia", "ct_dac": "dac", "ct_disc": "disc"}.get(cell)
+    return {"ct_mean": "mean", "ct_tia": "tia", "ct_dac": "dac", "ct_disc": "disc"}.get(cell)
 
 
 def rewrite_cells(blocks, order, additions, substitutions=()):

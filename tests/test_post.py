@@ -4,7 +4,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from ct import post, wrdata
+from ct import measure, post, wrdata
 
 NOISE_BAND = 1e9 - 1e6
 
@@ -179,3 +179,77 @@ def test_bench_with_a_garbled_file_fails(monkeypatch, cases, tmp_path, bench, na
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(wrdata.WrdataError):
         post.BENCHES[bench]()
+
+
+def write_ac(path, freq, vectors):
+    lines = [" frequency  " + "  ".join(f"{name}  {name}" for name in vectors)]
+    for k, value in enumerate(freq):
+        lines.append(f" {value:.12e}  " + "  ".join(f"{v[k].real:.12e}  {v[k].imag:.12e}" for v in vectors.values()))
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_mean_loop(folder, freq, cases):
+    # the node sees 10 pF; the loop returns T times the node's own current; the gate lies behind 100 kOhm and 2 pF
+    s = 2j * np.pi * freq
+    node = 1e-11 * s
+    for case, gain in cases.items():
+        closed = 1 / (node * (1 + gain))
+        gate = closed / (1 + s * 1e5 * 2e-12)
+        write_ac(folder / f"{case}_closed.txt", freq, {post.MEAN_NODE: closed, post.MEAN_GATE: gate})
+        write_ac(folder / f"{case}_open.txt", freq, {post.MEAN_NODE: 1 / node})
+
+
+def test_mean_loop_figures(monkeypatch, tmp_path):
+    freq = np.logspace(0, 7, 1401)
+    s = 2j * np.pi * freq
+    write_mean_loop(tmp_path, freq, {"dark": 1000 / (1 + s / (2 * np.pi * 20)),
+                                     "zero": 400 / ((1 + s / (2 * np.pi * 10)) * (1 + s / (2 * np.pi * 4e3)))})
+    result = figures(monkeypatch, tmp_path, "mean_loop")
+    assert result["ugf_dark_khz"] == pytest.approx(20.0, rel=1e-3)
+    assert result["pm_dark_deg"] == pytest.approx(90.06, abs=0.05)
+    # |T| = 1 where (f / 4k)^2 = (sqrt(5) - 1) / 2, so at 3.1446 kHz
+    crossover = 4e3 * np.sqrt((np.sqrt(5) - 1) / 2)
+    assert result["ugf_zero_khz"] == pytest.approx(crossover / 1e3, rel=2e-3)
+    margin = 180 - np.degrees(np.arctan(crossover / 10) + np.arctan(crossover / 4e3))
+    assert result["pm_zero_deg"] == pytest.approx(margin, abs=0.1)
+    assert result["mean_pm_deg"] == result["pm_zero_deg"]
+    assert result["mean_ugf_khz"] == result["ugf_zero_khz"]
+    assert result["tau_zero_us"] == pytest.approx(1e3 / (2 * np.pi * result["ugf_zero_khz"]), rel=1e-9)
+    assert result["filter_dark_khz"] == pytest.approx(1e3 / (2 * np.pi * 0.2), rel=2e-3)
+    assert result["mean_gain"] == pytest.approx(400 / abs(1 + 0.1j), rel=1e-2)
+
+
+@pytest.mark.parametrize("dark", [-1000, 1e-6])
+def test_mean_loop_without_regulation_gives_a_failing_gain(monkeypatch, tmp_path, dark):
+    freq = np.logspace(0, 7, 141)
+    write_mean_loop(tmp_path, freq, {"dark": dark / (1 + 1j * freq / 20), "zero": 100 / (1 + 1j * freq / 20)})
+    result = figures(monkeypatch, tmp_path, "mean_loop")
+    assert result["mean_gain"] == pytest.approx(dark / (1 + 1 / 400), rel=1e-6)
+    assert "mean_pm_deg" not in result and "pm_dark_deg" not in result
+    assert result["pm_zero_deg"] == pytest.approx(180 - np.degrees(np.arctan(np.sqrt(9999))), abs=0.05)
+
+
+def write_startup(folder, time, cases):
+    for case, diode in cases.items():
+        rows = "".join(f" {t:.9e}  {value:.9e}\n" for t, value in zip(time, diode))
+        (folder / f"{case}_startup.txt").write_text(" time  diode\n" + rows)
+
+
+def test_mean_startup_figures(monkeypatch, tmp_path):
+    time = np.linspace(0, 800e-6, 8001)
+    write_startup(tmp_path, time, {"dark": 0.6e-3 * (1 - np.exp(-time / 20e-6)),
+                                   "zero": 0.5e-3 * (1 - np.exp(-time / 60e-6))})
+    result = figures(monkeypatch, tmp_path, "mean_startup")
+    assert result["settled_dark_ma"] == pytest.approx(0.6, rel=1e-6)
+    assert result["settle5_dark_us"] == pytest.approx(20 * np.log(20), abs=0.2)
+    assert result["settle1_dark_us"] == pytest.approx(20 * np.log(100), abs=0.2)
+    assert result["settle5_zero_us"] == pytest.approx(60 * np.log(20), abs=0.2)
+    assert result["settle1_zero_us"] == pytest.approx(60 * np.log(100), abs=0.2)
+
+
+def test_mean_startup_still_moving_fails(monkeypatch, tmp_path):
+    time = np.linspace(0, 800e-6, 8001)
+    write_startup(tmp_path, time, {"dark": 0.6e-3 * (1 - np.exp(-time / 20e-6)),
+                                   "zero": 0.5e-3 * time / time[-1]})
+    with pytest.raises(measure.MeasureError, match="still moving"):
+        figures(monkeypatch, tmp_path, "mean_startup")

@@ -17,21 +17,21 @@ xpins dly0 dly1 dly_en thr0 thr1 thr2 thr3 thr4 thr5 hit vdd ct_pins
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xchannel.vo) @m.xchannel.xcore.xconveyor.xmcg.msky130_fd_pr__pfet_01v8_lvt[id] @m.xchannel.xcore.xmean.xms.msky130_fd_pr__nfet_01v8[id] @m.xchannel.xcore.xmean.xmsh.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(xchannel.vo) @m.xchannel.xcore.xconveyor.xmcg.msky130_fd_pr__pfet_01v8_lvt[id] @m.xchannel.xcore.xmean.xms.msky130_fd_pr__nfet_01v8[id] @m.xchannel.xcore.xmean.xmsh.msky130_fd_pr__nfet_01v8[id] @m.xchannel.xcore.xmean.xmsd.msky130_fd_pr__pfet_01v8_lvt[id]
 op
 echo "settled" > start.txt
-print @m.xchannel.xcore.xconveyor.xmcg.msky130_fd_pr__pfet_01v8_lvt[id] @m.xchannel.xcore.xmean.xms.msky130_fd_pr__nfet_01v8[id] @m.xchannel.xcore.xmean.xmsh.msky130_fd_pr__pfet_01v8_lvt[id] >> start.txt
+print @m.xchannel.xcore.xconveyor.xmcg.msky130_fd_pr__pfet_01v8_lvt[id] @m.xchannel.xcore.xmean.xms.msky130_fd_pr__nfet_01v8[id] @m.xchannel.xcore.xmean.xmsh.msky130_fd_pr__nfet_01v8[id] @m.xchannel.xcore.xmean.xmsd.msky130_fd_pr__pfet_01v8_lvt[id] >> start.txt
 tran 20p 250n 0 20p
 wrdata on.txt v(xchannel.vo)
 echo "record on" >> start.txt
-print @m.xchannel.xcore.xconveyor.xmcg.msky130_fd_pr__pfet_01v8_lvt[id][0] @m.xchannel.xcore.xmean.xms.msky130_fd_pr__nfet_01v8[id][0] @m.xchannel.xcore.xmean.xmsh.msky130_fd_pr__pfet_01v8_lvt[id][0] >> start.txt
+print @m.xchannel.xcore.xconveyor.xmcg.msky130_fd_pr__pfet_01v8_lvt[id][0] @m.xchannel.xcore.xmean.xms.msky130_fd_pr__nfet_01v8[id][0] @m.xchannel.xcore.xmean.xmsh.msky130_fd_pr__nfet_01v8[id][0] @m.xchannel.xcore.xmean.xmsd.msky130_fd_pr__pfet_01v8_lvt[id][0] >> start.txt
 alterparam en=0
 reset
-save v(xchannel.vo) @m.xchannel.xcore.xconveyor.xmcg.msky130_fd_pr__pfet_01v8_lvt[id] @m.xchannel.xcore.xmean.xms.msky130_fd_pr__nfet_01v8[id] @m.xchannel.xcore.xmean.xmsh.msky130_fd_pr__pfet_01v8_lvt[id]
+save v(xchannel.vo) @m.xchannel.xcore.xconveyor.xmcg.msky130_fd_pr__pfet_01v8_lvt[id] @m.xchannel.xcore.xmean.xms.msky130_fd_pr__nfet_01v8[id] @m.xchannel.xcore.xmean.xmsh.msky130_fd_pr__nfet_01v8[id] @m.xchannel.xcore.xmean.xmsd.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 20p 250n 0 20p
 wrdata off.txt v(xchannel.vo)
 echo "record off" >> start.txt
-print @m.xchannel.xcore.xconveyor.xmcg.msky130_fd_pr__pfet_01v8_lvt[id][0] @m.xchannel.xcore.xmean.xms.msky130_fd_pr__nfet_01v8[id][0] @m.xchannel.xcore.xmean.xmsh.msky130_fd_pr__pfet_01v8_lvt[id][0] >> start.txt
+print @m.xchannel.xcore.xconveyor.xmcg.msky130_fd_pr__pfet_01v8_lvt[id][0] @m.xchannel.xcore.xmean.xms.msky130_fd_pr__nfet_01v8[id][0] @m.xchannel.xcore.xmean.xmsh.msky130_fd_pr__nfet_01v8[id][0] @m.xchannel.xcore.xmean.xmsd.msky130_fd_pr__pfet_01v8_lvt[id][0] >> start.txt
 alter iac ac = 1
 ac dec 10 100k 10meg
 wrdata rt.txt v(xchannel.vo)

@@ -35,7 +35,8 @@ FIT_LOW = {"dled": 1e4, "input": 1e6, "conveyor": 1e6, "tia": 1e6, "mean": 1e5}
 FIT_HIGH = {"dled": 1.2e9, "input": 3e8, "conveyor": 3e8, "tia": 1.5e9, "mean": 3e8}
 
 # shunt current, read from the device because the sink beside it rails in the sweep
-SHUNT = "@m.xmean.xmsh.msky130_fd_pr__pfet_01v8_lvt[id]"
+SHUNT = "@m.xmean.xmsh.msky130_fd_pr__nfet_01v8[id]"
+SENSE = "@m.xmean.xmsd.msky130_fd_pr__pfet_01v8_lvt[id]"
 SHUNT_SWEEP = (-0.1, 0.45, 5e-3)
 
 # jitter records: dark seeds and the smooth MIP
@@ -183,7 +184,7 @@ xdled iin sum 0 0 0 0 vdd vbp vbn vdd 0 ct_dled
 xtia sum vo vo vbl vbn vdd 0 ct_tia
 .control
 op
-print v(in) v(load) i(vout) i(vmean) i(vdled) {SHUNT}
+print v(in) v(load) i(vout) i(vmean) i(vdled) {SHUNT} {SENSE}
 ac dec 20 100k 3g
 set wr_singlescale
 set wr_vecnames
@@ -200,9 +201,9 @@ xmean load in vbn vbp vdd 0 ct_mean
 .control
 set wr_singlescale
 set wr_vecnames
-save {SHUNT}
+save {SHUNT} {SENSE}
 dc vload {low:.6g} {high:.6g} {step:.6g}
-wrdata shunt.txt {SHUNT}
+wrdata shunt.txt {SHUNT} {SENSE}
 .endc""")
 
     def dled_run(self, current):
@@ -388,7 +389,7 @@ def mean_parameters(op, freq, admittance, sweep, shunt, g_d):
     rate, conductance, c_out, rms_mean = fit.fit_mean_admittance(freq, admittance)
     *knee, rms_shunt = fit.fit_knee(np.asarray(sweep) - op["v(in)"], shunt)
     shunt_slope = fit.knee_slope(op["v(load)"] - op["v(in)"], *knee)
-    p = {"i_standing": op["i(vdled)"], "i_sink": op["i(vmean)"] - op[SHUNT], "c_out": c_out,
+    p = {"i_standing": op["i(vdled)"], "i_sink": op["i(vmean)"] - op[SHUNT] - op[SENSE], "c_out": c_out,
          "g_sink": conductance - shunt_slope}
     p.update(zip(("i_knee", "v_knee", "v_slope", "power"), knee))
 
@@ -405,7 +406,7 @@ def extract(bench):
     p = {}
 
     # conveyor
-    op = printed(bench.log("conveyor"), ["v(in)", "v(load)", "i(vout)", "i(vmean)", "i(vdled)", SHUNT])
+    op = printed(bench.log("conveyor"), ["v(in)", "v(load)", "i(vout)", "i(vmean)", "i(vdled)", SHUNT, SENSE])
     data = bench.table("conveyor.txt", "v(in)", "i(vout)", "v(load)", "i(vmean)")
     p["i_bias"] = op["i(vout)"] - dark
     r_in, l_in, g_cg, c_in, rms_in = fit.fit_input(*band(data, "v(in)", "input"))
@@ -448,9 +449,10 @@ def extract(bench):
 
     # mean loop and shunt
     freq, load = band(data, "v(load)", "mean")
-    shunt = bench.table("shunt.txt", SHUNT)
+    # the shunt and its sense device both take current from iout
+    shunt = bench.table("shunt.txt", SHUNT, SENSE)
     mean, mean_fits = mean_parameters(op, freq, band(data, "i(vmean)", "mean")[1] / load,
-                                      shunt[shunt.scale], shunt[SHUNT], g_d)
+                                      shunt[shunt.scale], shunt[SHUNT] + shunt[SENSE], g_d)
     p.update(mean)
     fits.update(mean_fits)
 

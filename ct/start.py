@@ -2,15 +2,16 @@
 
 Decks write the file with ngspice's print redirection: a "settled" block from an op at the train's
 mean, then a "record NAME" block after each tran with the same currents at t = 0. The diode's
-current is the common gate's less what the mean sink and the shunt take from iout, since the
+current is the common gate's less what the mean sink, the shunt and its sense device take from iout, since the
 drawn DLED core has no schematic device names.
 """
 from pathlib import Path
 
 COMMON_GATE = "@m.xchannel.xcore.xconveyor.xmcg.msky130_fd_pr__pfet_01v8_lvt[id]"
 SINK = "@m.xchannel.xcore.xmean.xms.msky130_fd_pr__nfet_01v8[id]"
-SHUNT = "@m.xchannel.xcore.xmean.xmsh.msky130_fd_pr__pfet_01v8_lvt[id]"
-CURRENTS = (COMMON_GATE, SINK, SHUNT)
+SHUNT = "@m.xchannel.xcore.xmean.xmsh.msky130_fd_pr__nfet_01v8[id]"
+SENSE = "@m.xchannel.xcore.xmean.xmsd.msky130_fd_pr__pfet_01v8_lvt[id]"
+CURRENTS = (COMMON_GATE, SINK, SHUNT, SENSE)
 
 
 class StartError(ValueError):
@@ -25,7 +26,7 @@ def control(name=None, path="start.txt"):
 
 
 def diode(values):
-    return values[COMMON_GATE] - values[SINK] - values[SHUNT]
+    return values[COMMON_GATE] - values[SINK] - values[SHUNT] - values[SENSE]
 
 
 def read(path):

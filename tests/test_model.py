@@ -152,7 +152,7 @@ KNEE = (75e-6, 0.295, 0.094, 2.78)
 
 def mean_inputs(g_sink=9.4e-5):
     op = {"v(in)": 1.233, "v(load)": 0.863, "i(vmean)": 1.457e-3, "i(vdled)": 0.577e-3,
-          model.SHUNT: 4.8e-6}
+          model.SHUNT: 4.0e-6, model.SENSE: 0.8e-6}
     sweep = op["v(load)"] + np.arange(-0.1, 0.45, 5e-3)
     shunt = fit.knee_current(sweep - op["v(in)"], *KNEE)
     g_total = g_sink + fit.knee_slope(op["v(load)"] - op["v(in)"], *KNEE)

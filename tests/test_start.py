@@ -45,4 +45,4 @@ def test_control_lines_write_the_blocks():
     record = start.control("dark", "start_dark.txt")
     assert settled[0] == 'echo "settled" > start.txt'
     assert record[0] == 'echo "record dark" >> start_dark.txt'
-    assert record[1].count("[id][0]") == 3
+    assert record[1].count("[id][0]") == 4

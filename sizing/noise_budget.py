@@ -25,7 +25,7 @@ CORNERS = {
     "ff_hot_low_supply": ("ff", "low", "low", 85, 1.71),
 }
 
-CELLS = ("ct_bias", "ct_conveyor", "ct_dled", "ct_tia", "ct_dac", "ct_disc")
+CELLS = ("ct_bias", "ct_conveyor", "ct_mean", "ct_dled", "ct_tia", "ct_dac", "ct_disc")
 
 CONVEYOR = {
     "xma1": "auxiliary pair", "xma2": "auxiliary pair",

@@ -24,7 +24,7 @@ VO = "v(xchannel.vo)"
 VBL = "v(xchannel.xcore.vbl)"
 
 MIRROR_NODES = {"pd", "pd_m", "ps_out", "vcp", "vcp_d"}
-VBP_GROUPS = {"conv_xmib", "conv_rest", "dled_rest", "dac", "disc"}
+VBP_GROUPS = {"conv_xmib", "conv_rest", "dled_rest", "dac", "disc", "mean"}
 
 
 def logical_lines(text):
@@ -83,15 +83,16 @@ def group_of(cell, line):
     if cell == "ct_bias":
         return "bias"
     if cell == "ct_conveyor":
-        return "conv_xmib" if name.startswith("xmib") else "conv_rest"
+        # xmib goes with every device on its gate node vbi, since a split across vbi reads a false coupling
+        return "conv_xmib" if name.startswith("xmib") or "vbi" in nodes else "conv_rest"
     if cell == "ct_dled":
         if nodes & MIRROR_NODES or nodes == {"vdd"}:
             return "mirror"
         return "dled_rest"
-    return {"ct_tia": "tia", "ct_dac": "dac", "ct_disc": "disc"}.get(cell)
+    return {"ct_tia": "tia", "ct_dac": "dac", "ct_disc": "disc", "ct_mean": "mean"}.get(cell)
 
 
-def rewrite_cells(blocks, order, additions, substitutions=()):
+def rewrite_cells(blocks, order, additions, substitutions=(), splits=()):
     out, groups = [], set()
     for cell in order:
         body = blocks[cell]
@@ -105,6 +106,10 @@ def rewrite_cells(blocks, order, additions, substitutions=()):
         for line in body:
             if element(line) and line.split()[0][0].lower() != "." and cell.startswith("ct_") and cell != "ct_ctrl":
                 group = group_of(cell, line)
+                for name, pattern, target in splits:
+                    if name == cell and re.fullmatch(pattern, line.split()[0], re.IGNORECASE):
+                        group = target
+                        VBP_GROUPS.add(target)
                 if group and ("vdd" in line.split() or "vbp" in line.split()):
                     groups.add(group)
                     line = rename(line, group)
@@ -161,12 +166,15 @@ def trapezoid_coefficients():
     return np.fft.fft(x)[:HARMONICS + 1] / samples
 
 
-def peak(response, coefficients):
+def waveform(response, coefficients):
     t = np.linspace(0, PERIOD, 5001)
     n = np.arange(1, HARMONICS + 1)
-    y = np.real(coefficients[0] * response[0]) + 2 * np.real(
+    return np.real(coefficients[0] * response[0]) + 2 * np.real(
         (coefficients[1:] * response[1:])[None, :] * np.exp(2j * np.pi * np.outer(t, n) / PERIOD)).sum(axis=1)
-    return float(np.max(np.abs(y)))
+
+
+def peak(response, coefficients):
+    return float(np.max(np.abs(waveform(response, coefficients))))
 
 
 def analyse(out, groups, probes):
@@ -180,7 +188,14 @@ def analyse(out, groups, probes):
         nodes[g] = {p: np.asarray(data[f"v({p})"]) for p in probes}
     whole = sum(responses.values())
     total = peak(whole, coefficients) / rt * 1e6
-    result = {"rt_ohm": rt, "total_ua": total, "share_ua": {}, "alone_ua": {}}
+    result = {"rt_ohm": rt, "total_ua": total, "share_ua": {}, "alone_ua": {}, "at_peak_ua": {}}
+
+    # each group's value at the instant of the whole channel's peak, signed so that the parts add to the total
+    whole_wave = waveform(whole, coefficients)
+    instant = int(np.argmax(np.abs(whole_wave)))
+    sign = np.sign(whole_wave[instant])
+    for g in groups:
+        result["at_peak_ua"][g] = float(sign * waveform(responses[g], coefficients)[instant]) / rt * 1e6
     for g in groups:
         result["share_ua"][g] = total - peak(whole - responses[g], coefficients) / rt * 1e6
         result["alone_ua"][g] = peak(responses[g], coefficients) / rt * 1e6
@@ -199,6 +214,10 @@ def main():
     parser.add_argument("--add", action="append", default=[], help="CELL:LINE appended to a cell")
     parser.add_argument("--sub", action="append", default=[], help="CELL:REGEX:REPLACEMENT on a cell's lines")
     parser.add_argument("--probe", action="append", default=[], help="node to save, e.g. xchannel.xcore.sum")
+    parser.add_argument("--split", action="append", default=[],
+                        help="CELL:NAMEREGEX:GROUP moves the matching instances to a group of their own; "
+                             "keep every device on a shared gate node in the same group")
+    parser.add_argument("--reuse", action="store_true", help="read the AC results already in OUT")
     args = parser.parse_args()
 
     args.out.mkdir(parents=True, exist_ok=True)
@@ -206,24 +225,28 @@ def main():
     lines = logical_lines((args.rundir / "cells.spice").read_text())
     blocks, order = split_subckts(lines)
     substitutions = [tuple(item.split(":", 2)) for item in args.sub]
-    cells, groups = rewrite_cells(blocks, order, additions, substitutions)
+    splits = [tuple(item.split(":", 2)) for item in args.split]
+    cells, groups = rewrite_cells(blocks, order, additions, substitutions, splits)
     (args.out / "paths_cells.spice").write_text("\n".join(cells) + "\n")
     text, groups = deck(args.rundir, "paths_cells.spice", groups, args.probe)
     (args.out / "paths.sp").write_text("\n".join(text) + "\n")
     spiceinit = args.rundir.parent.parent.parent / "spice" / ".spiceinit"
     if spiceinit.exists():
         (args.out / ".spiceinit").write_text(spiceinit.read_text())
-    with open(args.out / "paths.log", "w") as log:
-        subprocess.run(["ngspice", "-b", "paths.sp"], cwd=args.out, stdout=log, stderr=subprocess.STDOUT,
-                       check=True)
+    if not args.reuse:
+        with open(args.out / "paths.log", "w") as log:
+            subprocess.run(["ngspice", "-b", "paths.sp"], cwd=args.out, stdout=log, stderr=subprocess.STDOUT,
+                           check=True)
     result = analyse(args.out, groups, args.probe)
     result["rundir"] = str(args.rundir)
     result["add"] = args.add
     result["sub"] = args.sub
+    result["split"] = args.split
     (args.out / "paths.json").write_text(json.dumps(result, indent=1) + "\n")
     print(f"total {result['total_ua']:.2f} uA, rt {result['rt_ohm']:.1f} Ohm")
     for g in groups:
-        print(f"{g:10s} share {result['share_ua'][g]:6.2f} uA   alone {result['alone_ua'][g]:6.2f} uA")
+        print(f"{g:10s} share {result['share_ua'][g]:6.2f} uA   alone {result['alone_ua'][g]:6.2f} uA   "
+              f"at peak {result['at_peak_ua'][g]:6.2f} uA")
     for p, values in result.get("probe_peak_mv", {}).items():
         print(p, " ".join(f"{g}={v:.3f}" for g, v in values.items()), "mV")
 

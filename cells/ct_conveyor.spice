@@ -4,17 +4,21 @@
 xmcg iout g in in sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 m=36 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * common-gate bias, 0.7 mA, cascoded
+* The cascode is wide for a low Vsg, which leaves xmib 0.2 V of Vsd at 1.71 V and -30 C. With less,
+* its output conductance carried the supply edge into in.
 xmib nib vbi vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=39 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmic in vbc nib nib sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmic in vbc nib nib sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=48 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * The cascode's source is held to vss and its gate is quiet against vss, so the bias source's
 * drain and gate capacitance to vdd no longer reach in through a junction.
 xcib nib vss sky130_fd_pr__cap_mim_m3_1 w=87 l=87
 
 * bias source reference, 20 uA, decoupled to vdd
+* 3.2 pF, because xmib's overlap to the quiet nib holds vbi back by a few percent of each supply
+* edge, and the diode takes several ns to bring it back
 xmbi vbi vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmbd vbi vbi vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xcbi vdd vbi sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcbi vdd vbi sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * cascode gate, a replica of the cascode whose source sits 0.22 V above in
 xmbx nbx vbi vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -26,9 +30,22 @@ xcbc vbc vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * auxiliary pair, ins is the kelvin sense of in
 * m=40, gm/ID about 22, for a lower input noise voltage
-xma1 f1 ins tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xma2 f2 vri tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xma1 p1 ins tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xma2 p2 vri tail vss sky130_fd_pr__nfet_01v8 w=10 l=0.25 m=40 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmat tail vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 m=36 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* pair cascodes
+* The fold nodes follow vdd by about 0.15 V/V. Without these the pair's gate-drain capacitance
+* carried that into vri, whose 3.2 pF then moved in and the sensor with it.
+xmk1 f1 vrc p1 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmk2 f2 vrc p2 vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 m=24 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* pair cascode gate, vri through 3.4 MOhm
+* The filter holds what the cascodes couple into it for the length of a supply edge. The pair keeps
+* about 0.12 V of Vds in weak inversion, which is enough, and the cascode makes its output conductance
+* of no account. A level taken from in instead (nbx) closed a second loop at a few hundred kHz.
+xrrc vri vrc vss sky130_fd_pr__res_high_po w=0.35 l=600
+xcrc vrc vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * fold sources
 xmf1 f1 vfb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 m=15 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -41,10 +58,12 @@ xmc1 g vcf f1 f1 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=6 ad=2.9 as=2.9 pd=20
 xmc2 dn vcf f2 f2 sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * nmos mirror load
-* lvt at L = 1 for half the gm and so less noise into g; a standard device this narrow
+* lvt, W/L = 7 for a low gm and so less noise into g; a standard device this narrow
 * lifts dn until xmc2 falls into triode at ff, 85 C and 1.71 V
-xmn1 g dn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xmn2 dn dn vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+* L = 0.5 rather than 1, because the mirrored half must keep up with the fold sources' share
+* of a supply edge for it to cancel at g
+xmn1 g dn vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmn2 dn dn vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.58 ps=7.58
 
 * fold source bias, filtered and decoupled to vdd
 * rc filter ahead of the gates, because the slower mirror cancels less of the common noise
@@ -56,7 +75,10 @@ xcfb vdd vfb sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * cascode bias, a follower of vri filtered to vss
 * The fold nodes then sit a fixed step under in, which tracks g over the corners far better than a
 * resistor drop does, so both the fold sources and the cascodes keep their Vsd at 1.71 V and 85 C.
-xmlf vdd vri nlf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* The follower's gate takes vri through its own filter, since its overlap from vdd moved vri.
+xrrf vri vrf vss sky130_fd_pr__res_high_po w=0.35 l=600
+xcrf vrf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xmlf vdd vrf nlf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmls nlf vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmlp ncfr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrlf ncfr nlf vss sky130_fd_pr__res_high_po w=0.35 l=18
@@ -74,8 +96,9 @@ xccl ncl vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 xmcl vdd ncl g vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * dominant pole of the regulation loop
-* 2.0 pF for the margin lost to the wider pair and the slower mirror
-xcc g vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
+* 2.6 pF, because the pair cascodes deliver the whole of the pair's current to the fold nodes and so
+* raise the loop gain by about a quarter
+xcc g vss sky130_fd_pr__cap_mim_m3_1 w=35.9 l=35.9
 
 * wiring
 cw0 g vss 20f
@@ -94,4 +117,8 @@ cw11 nib vss 10f
 cw12 vbi vss 5f
 cw13 vbc vss 5f
 cw14 nbx vss 5f
+cw16 p1 vss 10f
+cw17 p2 vss 10f
+cw18 vrc vss 5f
+cw19 vrf vss 5f
 .ends ct_conveyor

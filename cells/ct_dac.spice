@@ -10,13 +10,15 @@ xccas vcas vdd sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * Each cell's source is one device of its units' total width, so a single mismatch draw spreads as
 * that many separate units would, and the channel's transient runs twice as fast. The switch wells
-* sit on their own sources, so that sum sees no junction to vdd.
+* sit on their own sources, so that sum sees no junction to vdd. The off switches are of minimum
+* width, because in an on cell the off switch's gate sits at the logic high and its overlap carries
+* every supply edge into the cell's node and on into sum.
 
 * thermometer cell t0, 8 lsb
 xt0s t0src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=27.12 l=3 nf=8 ad=7.86 as=7.86 pd=58.88 ps=58.88
 xt0c t0mid vcas t0src vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt0on sum tb0 t0mid t0mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt0off vss t0 t0mid t0mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt0off vss t0 t0mid t0mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwt0src t0src vdd 3f
 cwt0mid t0mid vss 1f
 
@@ -24,7 +26,7 @@ cwt0mid t0mid vss 1f
 xt1s t1src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=27.12 l=3 nf=8 ad=7.86 as=7.86 pd=58.88 ps=58.88
 xt1c t1mid vcas t1src vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt1on sum tb1 t1mid t1mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt1off vss t1 t1mid t1mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt1off vss t1 t1mid t1mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwt1src t1src vdd 3f
 cwt1mid t1mid vss 1f
 
@@ -32,7 +34,7 @@ cwt1mid t1mid vss 1f
 xt2s t2src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=27.12 l=3 nf=8 ad=7.86 as=7.86 pd=58.88 ps=58.88
 xt2c t2mid vcas t2src vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt2on sum tb2 t2mid t2mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt2off vss t2 t2mid t2mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt2off vss t2 t2mid t2mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwt2src t2src vdd 3f
 cwt2mid t2mid vss 1f
 
@@ -40,7 +42,7 @@ cwt2mid t2mid vss 1f
 xt3s t3src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=27.12 l=3 nf=8 ad=7.86 as=7.86 pd=58.88 ps=58.88
 xt3c t3mid vcas t3src vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt3on sum tb3 t3mid t3mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt3off vss t3 t3mid t3mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt3off vss t3 t3mid t3mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwt3src t3src vdd 3f
 cwt3mid t3mid vss 1f
 
@@ -48,7 +50,7 @@ cwt3mid t3mid vss 1f
 xt4s t4src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=27.12 l=3 nf=8 ad=7.86 as=7.86 pd=58.88 ps=58.88
 xt4c t4mid vcas t4src vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt4on sum tb4 t4mid t4mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt4off vss t4 t4mid t4mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt4off vss t4 t4mid t4mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwt4src t4src vdd 3f
 cwt4mid t4mid vss 1f
 
@@ -56,7 +58,7 @@ cwt4mid t4mid vss 1f
 xt5s t5src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=27.12 l=3 nf=8 ad=7.86 as=7.86 pd=58.88 ps=58.88
 xt5c t5mid vcas t5src vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt5on sum tb5 t5mid t5mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt5off vss t5 t5mid t5mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt5off vss t5 t5mid t5mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwt5src t5src vdd 3f
 cwt5mid t5mid vss 1f
 
@@ -64,7 +66,7 @@ cwt5mid t5mid vss 1f
 xt6s t6src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=27.12 l=3 nf=8 ad=7.86 as=7.86 pd=58.88 ps=58.88
 xt6c t6mid vcas t6src vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xt6on sum tb6 t6mid t6mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xt6off vss t6 t6mid t6mid sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xt6off vss t6 t6mid t6mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwt6src t6src vdd 3f
 cwt6mid t6mid vss 1f
 
@@ -72,7 +74,7 @@ cwt6mid t6mid vss 1f
 xb2s b2src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=13.56 l=3 nf=4 ad=3.93 as=3.93 pd=29.44 ps=29.44
 xb2c b2mid vcas b2src vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xb2on sum bb2 b2mid b2mid sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xb2off vss b2 b2mid b2mid sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xb2off vss b2 b2mid b2mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwb2src b2src vdd 2f
 cwb2mid b2mid vss 1f
 
@@ -80,7 +82,7 @@ cwb2mid b2mid vss 1f
 xb1s b1src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6.78 l=3 nf=2 ad=1.97 as=1.97 pd=14.72 ps=14.72
 xb1c b1mid vcas b1src vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 m=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xb1on sum bb1 b1mid b1mid sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xb1off vss b1 b1mid b1mid sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xb1off vss b1 b1mid b1mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwb1src b1src vdd 1f
 cwb1mid b1mid vss 1f
 
@@ -88,7 +90,7 @@ cwb1mid b1mid vss 1f
 xb0s b0src vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3.39 l=3 nf=1 ad=0.98 as=0.98 pd=7.36 ps=7.36
 xb0c b0mid vcas b0src vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xb0on sum bb0 b0mid b0mid sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
-xb0off vss b0 b0mid b0mid sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58
+xb0off vss b0 b0mid b0mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 cwb0src b0src vdd 1f
 cwb0mid b0mid vss 1f
 

@@ -21,6 +21,13 @@ xmcp pd vcp pd_m pd_m sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=12 ad=1.45 as=1.45
 xmq ps_out pd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 m=6 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmcq sum vcp ps_out ps_out sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=12 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
+* output side ground capacitance
+* pd and pd_m follow vdd and carry the delayed cascode's drain, the pd wiring and the cascode well
+* to ground, so each supply edge adds their C dV/dt to the mirrored current. Capacitance on ps_out
+* takes it back off the output. It also slows the mirror, and 57 fF is as much as the code-0 delay
+* at ff_cold allows, about two thirds of the excess on the diode side.
+xcbal ps_out vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+
 * nmos cascode bias: a cascode-density diode plus 0.35 V
 xmbn vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrbn vcn vcn_d vss sky130_fd_pr__res_high_po w=0.35 l=33.5

@@ -1,9 +1,11 @@
 .subckt ct_tia sum vo fb vbl vbn vdd vss
 
 * local pmos bias, 50 uA, tail mirrors it 20 times
+* L = 1 so that the tail current moves less with the supply, since the pair's
+* common-mode rejection falls off above a few tens of MHz
 xmb0 pb vbn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmb1 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.25 l=0.5 m=2 ad=2.4 as=2.4 pd=17.08 ps=17.08
-xmt tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8.25 l=0.5 m=40 ad=2.4 as=2.4 pd=17.08 ps=17.08
+xmb1 pb pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.5 l=1 m=2 ad=4.8 as=4.8 pd=33.58 ps=33.58
+xmt tail pb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16.5 l=1 m=40 ad=4.8 as=4.8 pd=33.58 ps=33.58
 
 * input pair at gm/ID 10, wells on the tail
 xma vo sum tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.35 m=25 ad=2.9 as=2.9 pd=20.58 ps=20.58

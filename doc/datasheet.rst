@@ -4,7 +4,10 @@ coast-tick datasheet
 coast-tick is one SiPM timing channel on the 1.8 V devices of SKY130. The sensor's anode current
 enters ``in``, a regulated PMOS common gate (ct_conveyor) holds ``in`` at about 1.24 V and passes the
 current to an NMOS mirror pair of gain 1/2 (ct_dled). The common gate's gate is driven by a folded
-cascode amplifier whose output is referred to vss, so that supply ripple does not reach ``in``. The direct copy sinks from the summing node
+cascode amplifier whose output is referred to vss, so that supply ripple does not reach ``in``. A
+slow loop (ct_mean) sinks the dark current's mean at ``iout``, so the mirror pair carries a fixed
+standing current of about 0.58 mA whatever the dark rate, and a shunt at ``iout`` takes what a MIP
+drives beyond the pair's range. The direct copy sinks from the summing node
 ``sum``. The other copy passes a switched RC delay in its gate and a 1:1 PMOS mirror, which sources it
 back into ``sum``, so that every dark-count pulse collapses into a short spike. A resistive-feedback
 transimpedance stage (ct_tia, Rf = 3 kOhm) holds ``sum`` at ``vbl`` and gives ``vo``. A 6-bit DAC
@@ -20,12 +23,13 @@ and ct_bias makes every bias from the 20 uA bench current.
                ct_bias (vbn vbp vri vbl)                      ct_ctrl (sky130_fd_sc_hd)
                                                                   | taps, bypass, DAC selects
     SiPM   in  +-------------+ iout +---------------------------+ sum +--------+ vo  +---------+
-    anode ---->| ct_conveyor |----->| ct_dled                   |---->| ct_tia |---->| ct_disc |--> hit
-               | regulated   |      | NMOS mirror pair, k = 1/2 |  ^  | Rf, Cf | vbl | timed   |
-               | PMOS CG     |      | direct copy sinks         |  |  +--------+---->| hyst.   |
-               +-------------+      | delayed copy: RC on the   |  |                 +---------+
-                                    | gate, 1:1 PMOS mirror     |  +-- ct_dac (6 bits into sum)
-                                    +---------------------------+
+    anode ---->| ct_conveyor |--+-->| ct_dled                   |---->| ct_tia |---->| ct_disc |--> hit
+               | regulated   |  |   | NMOS mirror pair, k = 1/2 |  ^  | Rf, Cf | vbl | timed   |
+               | PMOS CG     |  |   | direct copy sinks         |  |  +--------+---->| hyst.   |
+               +-------------+  |   | delayed copy: RC on the   |  |                 +---------+
+                                |   | gate, 1:1 PMOS mirror     |  +-- ct_dac (6 bits into sum)
+                        ct_mean +   +---------------------------+
+                 mean sink, shunt
 
 ct_dled is drawn (``layout/core.py``), and every figure of a bench that holds it comes from its
 extracted netlist with the other blocks as schematics with estimated wire loads. The logic is
@@ -210,8 +214,10 @@ of the delay reads 0.28 to 0.36 ns on the extracted core against 0.25 ns (crossi
 
 The benches drive every code pin from an ideal level through 1 kOhm and hold it for the whole run,
 so no pin edge occurs during a record; the response of the channel to a code change is not
-simulated. No block is self-biased, because every bias derives from ``ibias``, so no start-up case
-applies.
+simulated. Every bias derives from ``ibias``, so only the mean loop has a start-up. Its integrator
+takes tens of us to settle after power-up (``make loop-startup``, design notes), far longer than a
+record, so every bench starts from the operating point at the train's mean and the rows
+``start_*`` check that each record starts within 5 % of it.
 
 Only ct_dled is drawn. The other blocks are schematics with junction areas and estimated wire
 loads, and the logic in the channel benches is the synthesised netlist, not the flow's routed one.

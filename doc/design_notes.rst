@@ -662,72 +662,74 @@ stops as no catch, and the whole run of ``.ci/run`` on commit de51e0f failed its
 it. The fault now runs the flow script as its own test, which passes on a clean copy and must stop
 with that message on the patched one.
 
-Dark current's mean removed at iout
------------------------------------
+Candidates for supply coupling and noise
+----------------------------------------
 
-The conveyor's output carried its own bias and the whole dark mean into the DLED, 1.42 mA on the
-input diode. ``ct_mean`` now sinks the mean at ``iout`` on a slow loop, so the mirror pair and the
-inverting mirror carry a fixed standing current. The loop compares the diode's gate voltage on
-``iout`` with a replica of the diode and its cascode at 1/30 scale on 20 uA from ``vbp``, and a PMOS
-pair in weak inversion on 0.14 uA charges the sink's gate through 39 pF. This is the loop's only
-pole, so its phase margin is about 90 deg. A shunt PMOS with its well on ``iout`` turns on about
-0.2 V below ``in`` and takes what the chain cannot carry. Its gate comes from a diode of the same
-kind whose source hangs 0.2 V under ``in`` on 10 uA.
-
-The DLED's mirror devices all have half their multiplicity, and the cascode bias diodes follow
-the new densities (2 and 4 um). The common gate's bias source was raised to 0.7 mA and cascoded.
-The cascode's source is bypassed to vss by 15 pF, and its gate comes from a replica cascode whose
-source sits 0.22 V above ``in``, which keeps both devices saturated from tt to ss_cold although the
-lvt threshold moves by 0.13 V between them.
+After the third attempt on each row, the supply bench read 5.66 uA at tt (4.89 to 6.69 uA over the
+corners) and the noise bench 3.74 uA at ss_hot. Three candidates were then built apart from one
+another on commit 745bf3a, each on its own branch, and measured with ``signoff sim
+signoff/channel.toml BENCH --corner CORNER`` on the schematic with ct_dled extracted.
 
 .. list-table::
    :header-rows: 1
+   :widths: 28 36 24 12
 
-   * - Quantity
-     - tt
-     - ss_cold
-   * - standing current on the DLED diode, full dark
-     - 0.577 mA
-     - 0.586 mA
-   * - bias source I_B
-     - 0.707 mA
-     - 0.654 mA
-   * - I_B over the standing current
-     - 1.23
-     - 1.12
-   * - sink current, no dark current
-     - 0.135 mA
-     - 0.079 mA
-   * - sink current, full dark
-     - 1.44 mA
-     - 1.39 mA
-   * - shunt leakage at the standing current
-     - 4.8 uA
-     - 1.0 uA
-   * - bias source Vsd and Vdsat, main
-     - 0.32 and 0.16 V
-     - 0.18 and 0.14 V
-   * - bias source Vsd and Vdsat, cascode
-     - 0.24 and 0.20 V
-     - 0.25 and 0.15 V
-   * - loop unity gain, full dark and no dark
-     - 14.5 and 3.0 kHz
-     - 13.0 and 1.7 kHz
+   * - Candidate (commit)
+     - Change
+     - Figures
+     - Kept
+   * - Supply paths (96363ad)
+     - inverting mirror's cascodes from 240 to 120 um, delayed cascode from 120 to 60 um,
+       common-gate bias source cascoded with its source on 15 pF to vss
+     - supply 4.40 uA at tt, 4.87 to 5.29 uA at the other corners; power 9.35 mW
+     - the cascodes; the delayed cascode was later restored (see below)
+   * - Output cascode alone at 120 um (96363ad)
+     - xmcq narrower than xmcp
+     - supply 4.62 uA at tt, but the two mains saw different Vsd and R_T moved from 1241 to 1216 Ohm
+     - no
+   * - TIA bias at half width (96363ad)
+     - xmt and xmb1 at half width
+     - supply 5.61 uA at tt
+     - no
+   * - Mean removal, first cut (23c91d0)
+     - ``ct_mean`` sinks the dark mean at ``iout``, DLED at half size for 0.58 mA standing
+       current, common-gate bias 0.7 mA and cascoded
+     - supply 4.93 uA at tt; noise 3.50 uA at ss_hot with the code-2 peak down to 528 Ohm;
+       power 9.36 mW; one firing at tt and ss_cold
+     - yes
+   * - Quieter conveyor (59afd76)
+     - auxiliary pair at m = 40 (gm/ID about 22), lvt NMOS load at L = 1, RC filter on the fold
+       bias, 2.0 pF compensation
+     - noise 3.12 uA at ss_hot (peak 668 Ohm); conveyor margin 46.7 deg at ss_cold; supply
+       5.99 uA at tt
+     - yes
+   * - Combination (f55ac04)
+     - the three kept sets together
+     - supply 3.56 uA at tt; noise 2.65 uA at ss_hot (peak 627 Ohm)
+     - yes
 
-The loop's unity-gain frequency follows the sink's transconductance, so it is slowest without dark
-current. Its start-up from a 1 us ramp of vdd at tt settled within 5 % in 256 us with the full
-dark current and in 661 us without it, because the error voltage is then only about 30 mV and the
-sink's gate climbs slowly through the threshold.
+The supply paths were found with ``sizing/supply_paths.py``, which moves one group of devices at a
+time onto its own copy of vdd (with a copy of ``vbp`` from a copy of ct_bias where the group uses
+it), runs an AC analysis from 40 MHz to 8 GHz and rebuilds the bench's square from its harmonics.
+A group's share is the fall of the peak when it is left out. On 745bf3a at tt it gives 5.76 uA
+against the bench's 5.66 uA. The inverting mirror's path turned out not to be the junction of its
+output cascode on ``sum``, which returns to its own well, but the ground capacitance of the nodes
+that follow vdd. ``pd`` and ``pd_m`` carry more of it than ``ps_out``, and each fF on ``pd`` added
+0.034 uA while each fF on ``ps_out`` took 0.030 uA off.
 
-At ss_cold a MIP drives the diode to 2.1 mA and ``iout`` to 1.21 V. The common gate stays saturated
-for the first 5 ns, long enough for the firing at 2.9 ns, then enters triode with 4.1 mA while the
-shunt carries only 0.57 mA. ``in`` rose by 18 mV and the sink moved by 8.5 uA. A lower shunt onset
-costs leakage at tt, and that leakage is lost signal, because the shunt's transconductance sits in
-parallel with the diode's. With the onset 0.28 V under ``in`` it leaked 25 uA and lowered the code-2
-peak by about 15 %.
+Mean removal at iout
+--------------------
 
-Mean loop: shunt with gain, sink filter and time constant
----------------------------------------------------------
+The conveyor's output carried its own bias and the whole dark mean into the DLED, 1.42 mA on the
+input diode, so the mirror pair's noise and every junction on the nodes that follow vdd scaled with
+the dark rate. ``ct_mean`` now sinks the mean at ``iout`` on a slow loop, and the mirror pair and
+the inverting mirror carry a fixed standing current of about 0.58 mA at every dark rate. The loop
+compares the diode's gate voltage on ``iout`` with a replica of the diode and its cascode at 1/30
+scale on 20 uA from ``vbp``, and a PMOS pair in weak inversion charges the sink's gate. The DLED's
+mirror devices have half their former multiplicity. The common gate's bias source was raised to
+0.7 mA, 1.12 to 1.23 times the standing current, so that the loop keeps the sink on with no dark
+current at all. It is cascoded, the cascode's source is bypassed to vss by 15 pF, and the cascode's
+gate comes from a replica whose source sits 0.22 V above ``in``, filtered to vss.
 
 The PMOS shunt was replaced by an NMOS shunt (80 um at L = 0.15) whose gate is lifted by a small
 lvt PMOS (80 um) with its source and well on ``iout``. The sense device's gate is the old reference,
@@ -809,6 +811,7 @@ zero in 1 us and records the diode's current until it stays within 5 % and 1 % o
      - 140, 168
      - 50, 59
 
+
 With the frozen sink and extra current into ``in`` swept from 0 to 6 mA at 1.71 V, the shunt
 carries 4.6 mA of the 6 mA at ss_cold and 5.1 mA at ss_hot, and ``in`` rises by 50 and 73 mV. The
 common gate still leaves saturation (Vsd under the model's Vdsat) at 1.2 mA of extra current at
@@ -818,14 +821,152 @@ the MIP's peak at ss_hot would sit under the standing ``iout`` at ff_cold, where
 only 0.33 V under ``in``. The mains of the DLED's wide-swing mirrors leave saturation first, at
 0.94 mA on the diode at ss_cold and 0.68 mA at ss_hot, which the DLED tolerates because both sides see the same Vds.
 
-An onset 0.27 V under ``in`` (not kept) held the diode to about 0.2 mA over its standing current
-at tt and ff_cold. The DLED's output then fell back to the threshold during the MIP instead of
-staying well above it, and the timing bench gave two firings at tt and ss_hot and three at ff_cold.
-At the 0.2 V onset the timing bench gives one firing at tt, ss_cold and ff_cold, and two at ss_hot,
-where the second comes at 248 ns as the output returns through the threshold at the end of the
-record. The combination before this change gave one firing at ss_hot. At ss_cold, function_code0
-gives one firing with this change and without it, because the output stays above the threshold
-from the first MIP to the second.
+
+The first shunt was a 480 um PMOS with its well on ``iout``. It took only 0.57 mA at ss_cold, and
+its well added enough capacitance on ``iout`` to lower the code-2 peak by about 15 %. An onset
+0.27 V under ``in`` (not kept) held the diode to about 0.2 mA over its standing current at tt and
+ff_cold, and the DLED's output then fell back to the threshold during the MIP and fired two or
+three times.
+
+Delayed cascode under a MIP
+---------------------------
+
+With the delayed copy's cascode at half the direct one's width (30 um against 60 um), which took
+0.012 uA of supply coupling off for each um, a MIP held ``vo`` about 300 mV above ``vbl`` for 70 ns
+at tt and 55 GHz, and at 10 MHz of dark counts the timing bench fired twice. The MIP drives the
+diode to 1.76 mA and both mains of the mirror pair into triode. There the narrower cascode needs
+more Vgs, so it leaves its main less Vds, and the delayed copy carried 0.70 mA against the direct
+copy's 0.86 mA (a transient of the timing bench's MIP record at tt with the schematic DLED, run
+outside the repository). With both cascodes at 60 um the copies carry 0.83 and 0.85 mA, ``vo``
+returns within about 40 ns as before the revision, and the timing bench fires once at 55 GHz and
+at 10 MHz at tt.
+
+Start of each record
+--------------------
+
+The loop's time constant of 3 to 15 us is far longer than a record, so no record can settle it.
+Every train starts at its own mean, every transient deck and command bench first solves the
+operating point at that mean, and each writes the DLED diode's current there and at t = 0 of every
+record (``ct/start.py``). The diode's current is the common gate's less the sink's, the shunt's and
+its sense device's, because the drawn DLED core carries no schematic device names. A deck that
+writes no such file, or a block without its currents, fails its post, and the rows ``start_*``
+hold each record's start within 5 % of the operating point. At every corner of the sign-off run
+the records start at the operating point to within the printed digits.
+
+Supply coupling after the revision
+----------------------------------
+
+With the mean loop in place the supply bench read 3.56 uA at tt (f55ac04). The remaining paths
+were then removed one at a time, each measured alone at tt on the combination with
+``sizing/supply_paths.py`` (shares as share in the whole and alone, in uA).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 12 48
+
+   * - Change
+     - Supply at tt
+     - Shares before and after
+   * - cascodes on the auxiliary pair (lvt, gate ``vrc`` from ``vri`` through 3.4 MOhm and
+       3.2 pF), the follower of ``vri`` on its own filter, the NMOS load at L = 0.5, compensation
+       2.6 pF, the bias cascode twice as wide
+     - 3.17 uA
+     - fold 0.57 / 2.33 to 0.18 / 0.56; ``vcf`` 0.06 / 0.39 to 0 / 0.01; bias source 0.10 / 0.93
+       to 0.09 / 0.62
+   * - 57 fF MIM from ``ps_out`` to vss, so that both sides of the inverting mirror carry the same
+       ground capacitance
+     - 2.99 uA (85 fF)
+     - mirror 1.32 / 2.84 to 0.60 / 0.82
+   * - TIA's tail and its bias diode at L = 1 and twice the width
+     - 3.42 uA
+     - TIA 0.44 / 0.61 to 0.30 / 0.48
+   * - DAC's off switches at the minimum width
+     - 3.43 uA
+     - logic 0.19 / 0.20 to 0.05 / 0.06
+   * - all four
+     - 1.33 uA
+     - mirror 0.60, DLED rest -0.58, fold 0.40, bias source -0.13, TIA -0.13, DAC 0.12, bias 0.05,
+       logic 0.05, discriminator -0.06, ``ct_mean`` -0.03 (1.38 uA rebuilt from AC)
+
+The fold nodes follow vdd by about 0.15 V/V above 100 MHz, and the wider auxiliary pair's
+gate-drain capacitance carried that into ``vri``, which has only 3.2 pF, so ``in`` moved and the
+sensor's 73 pF passed it on. The pair's cascodes hold its drains still. At ss_cold the bias source
+alone gave 3.8 uA, because it sat 30 mV above its Vdsat and its gate lagged each edge; the cascode
+at twice the width leaves it 81 mV. The mirror capacitor is limited to 57 fF because it slows the
+inverting mirror, and 85 fF put code 0 at 0.260 ns at ff_cold. Taking the pair cascodes' gate from
+the replica level 0.2 V above ``in`` (not kept) closed a second loop through ``in``, and lowering
+``vri`` by 50 mV (not kept) let the shunt conduct and cost 4 % of the transimpedance.
+
+Noise budget
+------------
+
+The noise row's figure at ss_hot is the output noise to 1 GHz over the code-2 peak. The budget
+below is ``sizing/noise_budget.py`` at ss_hot, in uA^2 in the row's own terms. Before the revision
+it reproduced the bench exactly (3.7429 uA, 613.9 Ohm); the last column is the final circuit with
+the DLED core extracted from the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - Before (745bf3a)
+     - Quieter conveyor (59afd76)
+     - Final
+   * - auxiliary pair
+     - 5.69
+     - 3.36
+     - 3.32
+   * - tail, fold cascodes
+     - 0.07
+     - 0.21
+     - 0.07
+   * - fold sources
+     - 0.93
+     - 0.57
+     - 0.82
+   * - NMOS load
+     - 1.07
+     - 0.29
+     - 0.22
+   * - common gate, its bias, conveyor bias and clamp
+     - 0.16
+     - 0.11
+     - 0.21
+   * - DLED copies, diode and inverting mirror
+     - 4.20
+     - 3.54
+     - 2.46
+   * - DLED gate resistors and switches
+     - 1.14
+     - 0.96
+     - 0.35
+   * - mean loop
+     - none
+     - none
+     - 0.03
+   * - TIA
+     - 0.39
+     - 0.33
+     - 0.44
+   * - resistors, bias, DAC, sensor
+     - 0.37
+     - 0.37
+     - 0.42
+   * - total
+     - 14.01 (3.74 uA)
+     - 9.74 (3.12 uA)
+     - 8.33 (2.89 uA)
+   * - code-2 peak
+     - 614 Ohm
+     - 668 Ohm
+     - 546 Ohm
+
+In the conveyor candidate the wider auxiliary pair (m = 40 at the same current, gm/ID about 22)
+took its share from 5.69 to 3.36 uA^2 and the lvt load its share from 1.07 to 0.29 uA^2. The
+half-size DLED took the DLED's devices from 4.50 to 2.81 uA^2 although the peak fell. The pair's
+cascodes and the 2.6 pF compensation capacitor, which the supply row needed, lowered the peak from
+627 Ohm (f55ac04, 2.65 uA) to 546 Ohm, and the figure rose to 2.89 uA, 0.11 uA under the limit.
+About 47 % of the total lies above 100 MHz, where the TIA's part is almost all of its share.
 
 Attempts on the rows still open
 -------------------------------
@@ -902,3 +1043,19 @@ Each attempt below was run at the corner named, on the schematic.
    * - delay_lowest (ff, 85 C crossings)
      - 3: PMOS mirror at L = 0.35, then its mains alone (not kept)
      - 0.222 ns, but a code-0 baseline of -196 mV at ff, 85 C, 1.89 V; mains alone 0.277 ns
+   * - supply_coupling (tt)
+     - 4: the revision (mean removed at ``iout``, half-size DLED, cascoded bias source, quieter
+       conveyor with cascoded pair, mirror capacitance balanced, TIA and DAC changes above)
+     - met: 1.33 uA at tt, 1.76 uA at ss_hot, 1.05 uA at ss_cold, 1.67 uA at ff_cold (supply bench
+       on 6e9dee6); the sign-off run's figures are in the results table
+   * - noise (ss_hot)
+     - 4: the same revision
+     - met: 2.89 uA (peak 546 Ohm, ``sizing/noise_budget.py`` on the final circuit)
+   * - delay_lowest (ff, 85 C crossings)
+     - 4: a PMOS in triode as the direct gate's resistor, so that the stand-in's RC would follow
+       the PMOS mirror (not built)
+     - an lvt PMOS of 10 um at L = 0.35 with its gate on vss and 0.75 V of Vsg, as ``iin`` leaves
+       it, reads 2021, 1757 and 1630 Ohm at -30, 27 and 85 C at tt (op runs outside the
+       repository), so its resistance falls with temperature while the mirror's lag grows; the
+       NMOS of the gate rises with temperature but starves at ss_cold, where code 0 has the least
+       margin

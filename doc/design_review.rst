@@ -364,3 +364,115 @@ points, and reported the cases below. Figures marked as estimates are the review
 Checked and not faults: the fold sources' headroom at 1.71 V and ss_cold, the hold timer's
 arithmetic against the measured 28.6 to 35.1 ns, the monotonic delay codes, and the DAC's step of
 1.9 to 4.7 p.e.
+
+Review of the revision for supply coupling and noise
+----------------------------------------------------
+
+The revision that takes the dark current's mean out ahead of the mirror pair, raises and cascodes
+the common gate's bias, narrows the devices whose nodes follow vdd and quiets the auxiliary pair
+was reviewed twice before it was built, each time by one reviewer who saw only the specification
+and the revised plan. The first reading gave R1 to R3, the second N1 to N8. Both worked by hand
+calculation, with no simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covering test or run
+   * - R1
+     - A mirror chain sized for a small standing current cannot carry a MIP. At ss_cold and 1.71 V
+       a diode for 0.37 mA has a ceiling near 1.15 mA, the common gate enters triode and about
+       60 pC parks on the sensor.
+     - breaks timing and function
+     - The standing current is 0.58 mA, and a shunt at ``iout`` takes what exceeds the chain's
+       ceiling. The delayed copy's cascode stays as wide as the direct one's, because a MIP drives
+       both mains into triode (design notes).
+     - ``timing``, ``twomip`` (function_code0) and ``timing_slow`` at every corner; the 50 ns two-MIP run at ss_cold (design notes)
+   * - R2
+     - A bias source for several times 0.1 mA within 0.41 V of headroom couples vdd into ``in``
+       through its drain junction and overlap.
+     - breaks supply_coupling
+     - The source is cascoded, the cascode's source is bypassed to vss by 15 pF, and every path
+       has its share before and after in the design notes.
+     - ``supply`` at every corner; ``sizing/supply_paths.py`` shares in the design notes
+   * - R3
+     - A loop with a time constant of tens of us cannot settle inside a 250 ns record, and a failed
+       operating point falls back to a transient start that no row would notice.
+     - every transient row silently wrong
+     - Every train starts at its mean, every transient deck and command bench solves the operating
+       point at that mean and writes the DLED diode's current there and at the start of each
+       record, and a post that finds no such file fails.
+     - project rows ``start_timing``, ``start_twomip``, ``start_cancel``, ``start_delay``,
+       ``start_supply``, ``start_power`` and ``start_model`` (within 5 %); ``mean_loop``
+   * - N1
+     - If the bias source's cascode took its gate from ``vbp``, which follows vdd, the bypass at
+       its source would fight the gate and every supply edge would step the current into ``in``
+       (4 to 35 uA estimated).
+     - breaks supply_coupling
+     - The cascode's gate comes from a replica cascode whose source sits 0.22 V above ``in`` and is
+       filtered to vss, and the bias source has its own 20 uA reference decoupled to vdd. At
+       ss_cold the source alone still gave 3.8 uA until its cascode was made twice as wide.
+     - ``supply`` at every corner; the bias source's share in the design notes
+   * - N2
+     - With the inverting mirror quiet, 2.35 uA remained, already over the limit, and no change
+       in the plan acted on the TIA's share.
+     - breaks supply_coupling
+     - Each share has a named change: the auxiliary pair cascoded, the mirror's ground
+       capacitance balanced, the TIA's tail at L = 1 and the DAC's off switches at minimum width.
+     - ``supply`` at every corner; ``sizing/supply_paths.py`` shares before and after
+   * - N3
+     - The sink's gate and the raised bias source could add their noise at ``iout`` and ``in``,
+       0.2 to 5.4 uA^2 from an unfiltered loop amplifier.
+     - breaks noise
+     - The sink's gate is filtered to vss by about 100 kOhm and 1.8 pF plus its own gate, with the
+       corner 12.8 times or more above the loop's unity gain and under 1 MHz; the sink is
+       degenerated. The whole mean loop gives 0.03 uA^2 at ss_hot.
+     - ``noise`` at ss_hot; the budget per source in the design notes
+   * - N4
+     - With the bias source at 0.1 mA a loop that can only sink would starve the mirrors at a low
+       dark rate, doubling the mirror's lag.
+     - breaks delay and timing at start of life
+     - The bias source is 0.7 mA, 1.12 to 1.23 times the standing current, so the sink still
+       carries current with no dark current; the standing current moves by under 5 % between full
+       and no dark current.
+     - bench ``timing_slow`` (10 MHz of dark counts) and rows ``function_slow`` and ``timing_slow``
+       at every corner; ``mean_loop`` prints the standing current at both
+   * - N5
+     - Saturation voltages grow about 1.34 times at 85 C, so the chain's ceiling at ss_hot could
+       fall under the current at a 60 p.e. crossing.
+     - breaks timing at ss_hot
+     - The shunt takes what exceeds the ceiling. A DC sweep at 1.71 V finds the common gate out of
+       saturation at 0.7 mA above the dark current at ss_hot and 1.2 mA at ss_cold, after the
+       firing; every timing row holds.
+     - ``timing``, ``twomip`` and ``timing_slow`` at ss_hot and ss_cold; the sweep in the design notes
+   * - N6
+     - The loop's time constant has a floor set by a MIP's charge, and a set-point above the
+       shunt's knee could let the integrator rail with the chain at its ceiling.
+     - breaks timing at that corner
+     - The set-point is a replica of the diode, so it follows the diode over the corners, and the
+       shunt's onset is 0.2 V under ``in``, above the standing ``iout``. The time constant is 2.6 to
+       15 us, and a second MIP 50 ns after the first moves the sink by under 30 uA.
+     - ``mean_loop`` (rows ``mean_loop_margin`` and ``mean_loop_gain``) at every corner; the 50 ns
+       two-MIP run at ss_cold in the design notes
+   * - N7
+     - The loop's start-up cannot be shown inside a CI record, and a starved loop would read
+       better on the noise and supply rows.
+     - row unmeasurable, false pass of noise and supply
+     - Each record's start is held to the operating point at the train's mean, ``mean_loop``
+       prints the standing current, and the start-up from a vdd ramp runs outside CI.
+     - rows ``start_*`` and ``mean_loop_gain``; ``make loop-startup`` (design notes)
+   * - N8
+     - The model's agreement row cannot see the ceiling, the shunt or the loop.
+     - false pass of the model's long records
+     - ``ct_mean_va`` holds the loop and the shunt's knee with parameters from block runs at the
+       corner. The DLED's own ceiling is not modelled, so the model's ``vo`` returns sooner after
+       a MIP than the transistors'; the behavioural model document states it.
+     - ``model`` bench; the two-MIP record of the model against the transistors at tt
+
+Checked and sound by the second reviewer: the power freed, the core's noise scaling with its
+current, the sink's and the bias source's own channel noise, the input row, the cancellation under
+the slow loop, R_T at 1 MHz, and the inverting mirror's lag at a fixed gm/ID.

@@ -29,6 +29,13 @@ Blocks
        gate's own transconductance and the node capacitance of ``in``. The output current is the
        whole input current through a second-order low pass, plus the common-gate bias current.
      - v_in, r_in, l_in, g_cg, c_in, gain, f_out, q_out, i_bias
+   * - ``ct_mean_va``
+     - The sink takes i_sink, its departure from that value following a first-order loop of time
+       constant tau_loop that holds the diode's current (computed with the DLED card's beta and
+       v_t) at i_standing, so that a record that starts at the dark mean starts with the loop at
+       rest. A conductance g_sink and a capacitance c_out sit at ``iout``. The shunt adds
+       i_knee times softplus((V(iout) - V(in) + v_knee) / v_slope) raised to power.
+     - i_standing, i_sink, tau_loop, g_sink, c_out, i_knee, v_knee, v_slope, power
    * - ``ct_dled_va``
      - The input diode follows a square law (beta, v_t) with a gate capacitance. The direct gate
        ``gdd`` is fed through r_direct onto c_direct, and the delayed gate ``gdl`` through r_gate
@@ -72,13 +79,22 @@ Each block run has its neighbours as source and load.
      - Circuit
      - Parameters and method
    * - conveyor
-     - ct_bias, ct_conveyor with the mean dark current (1.328 mA) into ``in``, ct_dled and ct_tia
-       as its load, AC from 100 kHz to 3 GHz
+     - ct_bias, ct_conveyor with the mean dark current (1.328 mA) into ``in``, ct_mean and ct_dled
+       each through a sense source, and ct_tia, AC from 100 kHz to 3 GHz
      - i_bias and v_in from the operating point. r_in, l_in, g_cg and c_in fitted to Zin from 1 MHz
-       to 1.5 GHz, relative error. gain, f_out and q_out fitted to the output current per input
-       current from 1 MHz to 700 MHz.
+       to 300 MHz, relative error. gain, f_out and q_out fitted to the output current per input
+       current from 1 MHz to 300 MHz, because the conveyor has an input resonance near 500 MHz that
+       the model's form cannot follow and above which the sensor's capacitance takes nearly all
+       the current. i_standing is the DC current into ct_dled, i_sink that into ct_mean less the
+       shunt's, and the admittance into ct_mean from 100 kHz to 300 MHz gives the loop's rate,
+       g_sink and c_out; tau_loop is the model diode's conductance over the rate.
+   * - shunt
+     - ct_mean alone with ``in`` held at its operating point and ``iout`` swept from 0.1 V below to
+       0.45 V above its own
+     - i_knee, v_knee, v_slope and power fitted to the shunt's and its sense device's currents,
+       read from the devices, because the sink beside them rails in the sweep
    * - dled
-     - ct_bias, ct_dled fed by a current source at the conveyor's output current, ct_tia on
+     - ct_bias, ct_dled fed by a current source at the standing current, ct_tia on
        ``sum``, selects through 1 kOhm. AC from 10 kHz to 3 GHz with the path disabled and at each
        code, then a DC sweep of the input current at code 2
      - beta and v_t from the line through the square root of the current within 25 % of the
@@ -326,9 +342,13 @@ which crosses up to 57 p.e. at delay code 1 and 66 p.e. at code 3.
 What the model leaves out
 -------------------------
 
-The model is linear apart from the diode's square law and the discriminator. It has no headroom
-limits, so the mirror pair's residual above about 1 mA of extra input current, the conveyor's
-clamp and the TIA's output range at a MIP's peak are not modelled (see the design notes on the
-mirror pair's headroom). It has no noise sources, no mismatch and no supply dependence, and its
+The model is linear apart from the diode's square law, the shunt's knee and the discriminator. It
+has no headroom limits, so the mirror pair's residual above about 1 mA of extra input current, the
+conveyor's clamp and the TIA's output range at a MIP's peak are not modelled (see the design notes
+on the mirror pair's headroom). After a MIP the transistors' ``vo`` therefore stays above ``vbl``
+longer than the model's. The mean loop's integrator has a finite DC gain (a pole near 70 Hz) that
+the model leaves out, as it leaves out the dynamics of the shunt's gate. Firings are read at
+0.7 vdd on ``hit``, whose rise the model gives with tau, so the model's mean firing time reads
+later than the transistors' while its spread is not affected. It has no noise sources, no mismatch and no supply dependence, and its
 parameters are those of one corner with the nominal devices. The model's cancellation ratio has
 been compared with the transistors on the one dark train of the cancel bench only.

@@ -88,8 +88,8 @@ Python 3.11 or later with its venv module (Debian's python3-venv).
 
 `make demo` runs the timing bench at the typical corner and prints what the channel detected (3.2
 minutes on one thread once `make` has built).
-`make crossings` runs the crossings outside CI, and `make results` writes the results table from the
-last whole sign-off run. `make model-trains`, `make model-false` and `make model-scan` run the
+`make crossings` runs the crossings outside CI, `make loop-startup` the mean loop's start-up from a
+ramp of vdd, and `make results` writes the results table from the last whole sign-off run. `make model-trains`, `make model-false` and `make model-scan` run the
 model's long records, whose results the behavioural model document records.
 
 ## Tools
@@ -117,5 +117,6 @@ that every failing item stands in `signoff/pending`, which CI prints.
 | sizing/ | gm/ID and delay tables from ngspice (`make sizing`) and the scripts that size from them, run from that folder |
 | signoff/ | the configurations (the channel, and the drawn core on its own), the copies of the locked limits, and the open items |
 | crossings/ | the configuration of the crossings run outside CI (`make crossings`) |
+| startup/ | the configuration of the mean loop's start-up run outside CI (`make loop-startup`) |
 | tests/ | pytest cases and their inputs |
 | doc/ | datasheet, logic, the model and its long records, design review, design notes |

@@ -58,8 +58,10 @@ def levenberg(residual, start, iterations=300):
         while True:
             scaled = normal + damping * np.diag(np.diag(normal) + 1e-12)
             step = np.linalg.solve(scaled, -gradient)
-            trial = evaluate(x + step)
-            trial_cost = float(trial @ trial)
+            # a step that leaves the residual's finite range is rejected like one that costs more
+            with np.errstate(over="ignore", invalid="ignore"):
+                trial = np.asarray(residual(np.exp(x + step)), dtype=float)
+            trial_cost = float(trial @ trial) if np.all(np.isfinite(trial)) else math.inf
             if trial_cost < cost:
                 damping = max(damping / 3, 1e-12)
                 break

@@ -23,6 +23,21 @@ def test_levenberg_fails_on_a_residual_that_is_not_finite():
         fit.levenberg(lambda p: np.array([np.nan, 1.0]), [1.0])
 
 
+def test_levenberg_steps_back_from_a_non_finite_trial():
+    # the model overflows for a > 30; the first full step from a = 1 lands near a = 8000
+    t = np.linspace(0, 1, 20)
+    y = 10.0 * t
+
+    def residual(p):
+        with np.errstate(over="ignore"):
+            scale = np.where(p[0] > 30, np.exp(1e6 * p[0]), 1.0)
+        return p[0] * t * scale - y
+
+    (a,), rms = fit.levenberg(residual, [1.0])
+    assert a == pytest.approx(10.0, rel=1e-6)
+    assert rms < 1e-9
+
+
 # second order
 
 @pytest.mark.parametrize("gain, f0, q", [(1.0, 1.8e9, 0.78), (-2570.0, 5.7e8, 0.58), (0.5, 3e8, 1.6)])

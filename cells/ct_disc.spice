@@ -25,9 +25,10 @@ xload1 vdd pre1 vss sky130_fd_pr__res_high_po w=1.41 l=18
 xload2 vdd pre2 vss sky130_fd_pr__res_high_po w=1.41 l=18
 
 * one-sided hysteresis
-* 30 uA steered into fold2 reads as inp 36 mV higher; dumped to vss while hyst is low, so the source
-* never turns off and fold2 sees only a small step when it switches
-xhystsource hystsource vbp vdd vdd sky130_fd_pr__pfet_01v8 w=30.5 l=1 ad=8.85 as=8.85 pd=61.58 ps=61.58
+* 43 uA steered into fold2 reads as inp about 50 mV higher, above the 40 mV undershoot that follows
+* a MIP once the shunt clips it at ss_cold; dumped to vss while hyst is low, so the source never
+* turns off and fold2 sees only a small step when it switches
+xhystsource hystsource vbp vdd vdd sky130_fd_pr__pfet_01v8 w=42.7 l=1 ad=12.38 as=12.38 pd=86.98 ps=86.98
 xhyston fold2 hystb hystsource vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xhystoff vss hyst hystsource vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

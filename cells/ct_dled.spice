@@ -25,9 +25,9 @@ xmcq sum vcp ps_out ps_out sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=12 ad=1.45 as
 * output side ground capacitance
 * pd and pd_m follow vdd and carry the delayed cascode's drain, the pd wiring and the cascode well
 * to ground, so each supply edge adds their C dV/dt to the mirrored current. Capacitance on ps_out
-* takes it back off the output. It also slows the mirror, and 57 fF is as much as the code-0 delay
-* at ff_cold allows, about two thirds of the excess on the diode side.
-xcbal ps_out vss sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+* takes it back off the output. It also slows the mirror, so its size is set by the code-0 delay
+* at ff_cold, and the direct gate's stand-in grew with it.
+xcbal ps_out vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
 
 * nmos cascode bias: a cascode-density diode plus 0.35 V
 xmbn vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -46,7 +46,7 @@ xsdn iin vdd rd vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=
 xsdp iin vss rd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
 xrd rd gdd vss sky130_fd_pr__res_high_po w=5.73 l=3
 * stands for the inverting mirror's lag, so that the delayed copy trails at code 0 at every corner
-xcd gdd vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
+xcd gdd vss sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
 
 * delayed gate: the same switch and resistor, then the code's capacitor
 * capacitors from the delay table of size_dled.py: 0.45, 0.69 and 0.78 ns at tt

@@ -13,7 +13,7 @@ back into ``sum``, so that every dark-count pulse collapses into a short spike. 
 transimpedance stage (ct_tia, Rf = 3 kOhm) holds ``sum`` at ``vbl`` and gives ``vo``. A 6-bit DAC
 (ct_dac) sources the threshold current into ``sum`` less a fixed 12 uA pedestal, and the
 discriminator (ct_disc) fires ``hit`` when ``vo`` rises through ``vbl``. Its one-sided hysteresis
-(about 36 mV) is removed 29 to 35 ns after each firing. ct_ctrl decodes the pins into the selects,
+(about 50 mV) is removed 29 to 35 ns after each firing. ct_ctrl decodes the pins into the selects,
 and ct_bias makes every bias from the 20 uA bench current.
 
 .. code-block:: text

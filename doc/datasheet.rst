@@ -137,10 +137,11 @@ the samples where the row has them. The crossings outside CI are in the crossing
 
 .. include:: results.rst
 
-Noise breaks down at ss_hot into 2.8 uA from the conveyor, 2.4 uA from the devices on ``sum`` and
-0.4 uA from the sensor's resistors, each in the row's own terms. The largest path of supply coupling
-is the DLED's inverting mirror, whose gate and output cascode source follow vdd (3.1 uA at tt), and
-the conveyor, TIA and DAC add 0.9, 0.4 and 0.4 uA. The design notes give the analysis of both.
+Noise at ss_hot is 8.3 uA^2 in the row's own terms, of which the auxiliary pair gives 3.3, the
+fold sources and load 1.0, the DLED's devices 2.8 and the TIA 0.4. The largest paths of supply
+coupling at tt are the DLED's inverting mirror (0.6 uA, its two sides' ground capacitance balanced)
+and the conveyor's fold nodes (0.4 uA), partly cancelled by the gate switches' paths. The design
+notes give the budget per source and each path's share before and after the revision.
 
 Behavioural model
 -----------------
@@ -225,5 +226,7 @@ Mismatch is simulated at the typical corner only, in the rows that carry samples
 ``.noise`` alone, because the devices are silent in a transient, so the timing records carry the
 sensor's dark and MIP trains but no device noise. The stretch row toa_jitter (30 ps) is missed on
 the model by four to seven times, because the dark baseline of about 13 p.e. rms meets a MIP edge
-of finite slope at the 60 p.e. threshold. The noise and supply-coupling rows stay open with the
-figures in the results table, and the design notes record the three attempts at each.
+of finite slope at the 60 p.e. threshold. The timing bench gives the same limit on transistors as
+its dark-count jitter (``jitter_ps``, the dark record's rms at ``vo`` over the MIP's slope at the
+trip point), a figure that gates nothing: JITTERS. Two MIPs 50 ns apart at ss_cold fire twice,
+each within 3 ns, in a run outside the sign-off that the design notes record.

@@ -233,8 +233,8 @@ The picture is drawn from the GDS by ``klayout -zz -r layout/picture.py``.
 The transistors stand in six rows of diffusion islands, from the bottom: the mirror pair's main
 devices, their cascodes, the inverting mirror's main devices, its cascodes, the NMOS bias devices
 and switches, and the PMOS bias devices and switches. An island holds all fingers of one device
-that share a gate. The mirror devices are split into islands of two 10 um fingers, source, gate,
-drain, gate, source, and the islands follow the orders below (a dash is a dummy with every terminal
+that share a gate. Since the revision that halved the core, each island holds one 10 um finger (5 um for the
+inverting mirror's cascodes), and the islands follow the orders below (a dash is a dummy with every terminal
 on the row's body net, which LVS drops).
 
 .. list-table::
@@ -271,7 +271,8 @@ tab) that end on their trunks through via3. The ports are labelled in met3 on th
 Sign-off of the drawn core
 --------------------------
 
-``signoff run signoff/core.toml --only drc,lvs,pex`` gives:
+On the core before the revision, ``signoff run signoff/core.toml --only drc,lvs,pex`` gave the
+figures below. The revised core passes the same checks in the whole sign-off run (results table).
 
 .. list-table::
    :header-rows: 1
@@ -841,17 +842,57 @@ outside the repository). With both cascodes at 60 um the copies carry 0.83 and 0
 returns within about 40 ns as before the revision, and the timing bench fires once at 55 GHz and
 at 10 MHz at tt.
 
+Retriggering after a clipped MIP
+--------------------------------
+
+With the shunt clipping the MIP at the chain's ceiling, the cancelled output falls from about
++250 mV to -40 mV within 3 ns once the diode's current stops rising, and then swings back about
+25 mV above ``vbl``. The discriminator's hysteresis of 36 mV let go at the undershoot, and the
+rebound fired it again: two firings in the timing bench at ss_cold and four in the two-MIP bench at
+ss_hot (``signoff run signoff/channel.toml`` on commit 8f8ee03). Leaving the mirror's balance
+capacitor out cured the two-MIP bench but not the timing bench. The hysteresis current is now
+43 uA, about 50 mV, which holds through the undershoot, and the timing and two-MIP benches fire once
+and twice at ss_cold and ss_hot (``signoff sim`` runs on the changed cells before commit 9834a88).
+The release still comes when the hold runs out, 25 to 40 ns after the firing.
+
+Two MIPs 50 ns apart (MIP seed 6003, dark seed 5501, at 100 and 150 ns, delay code 2) at ss_cold
+fired three times before the change, once more on the first MIP's rebound 14 ns after its firing,
+and the second MIP's own firing came 13 ns late because ``hit`` was still high. After it they fire
+twice, 2.94 ns after the first MIP and 2.75 ns after the second (the timing bench with that train,
+``python3 -m ct.timing --delay 2 --train mip50 --mips 2`` through ``signoff sim`` on commit
+9834a88). On the same train at ss_cold, a deck of the loop's own on commit a059cfb found no sag
+of the diode's current between the MIPs, and the sink moved by under 30 uA.
+
+The mirror's balance capacitor and the delayed cascode at full width slowed the inverting mirror,
+and code 0 read 0.263 ns at tt in the same run. The direct gate's stand-in grew from 14.5 to
+15.75 um square, which moves code 0 by about 0.04 ns at ss_cold and 0.025 ns at tt, and the delay
+bench then read 0.062 ns at ss_cold, 0.238 ns at tt, 0.215 ns at ss_hot and 0.245 ns at ff_cold,
+with the balance capacitor at 66 fF (supply 1.47 uA at tt and 1.93 uA at ff_cold).
+
 Start of each record
 --------------------
 
-The loop's time constant of 3 to 15 us is far longer than a record, so no record can settle it.
+The loop's time constant of 2.6 to 15 us is far longer than a record, so no record can settle it.
 Every train starts at its own mean, every transient deck and command bench first solves the
 operating point at that mean, and each writes the DLED diode's current there and at t = 0 of every
 record (``ct/start.py``). The diode's current is the common gate's less the sink's, the shunt's and
 its sense device's, because the drawn DLED core carries no schematic device names. A deck that
 writes no such file, or a block without its currents, fails its post, and the rows ``start_*``
-hold each record's start within 5 % of the operating point. At every corner of the sign-off run
-the records start at the operating point to within the printed digits.
+hold each record's start within 5 % of the operating point. In ``signoff run
+signoff/channel.toml`` on commit 8f8ee03 every record at every corner started at the operating
+point to within the printed digits.
+
+Timing at the start of life
+---------------------------
+
+At the start of life the sensor's dark rate is about 10 MHz, so the DLED's input carries the
+common gate's bias less the sink's current and no dark mean. The bench ``timing_slow`` plays the
+same MIP in 10 MHz of dark counts (seed 5502) at every corner. Before the revision the timing bench
+at 10 MHz fired 3.85 ns after the MIP at tt and 4.50 ns at ss_hot, because the mirror pair then ran
+on the common gate's 0.1 mA alone. With the standing current held by the mean loop, ``.ci/run`` in
+a clean clone of commit CICOMMIT gave:
+
+SLOWTABLE
 
 Supply coupling after the revision
 ----------------------------------

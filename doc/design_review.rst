@@ -390,7 +390,10 @@ calculation, with no simulation.
      - breaks timing and function
      - The standing current is 0.58 mA, and a shunt at ``iout`` takes what exceeds the chain's
        ceiling. The delayed copy's cascode stays as wide as the direct one's, because a MIP drives
-       both mains into triode (design notes).
+       both mains into triode, and the discriminator's hysteresis of about 50 mV holds through the
+       undershoot that follows the clipped MIP (design notes). Two MIPs 50 ns apart at ss_cold fire
+       twice, each within 3 ns; the common gate still leaves saturation about 5 ns after a MIP's
+       onset, after the firing.
      - ``timing``, ``twomip`` (function_code0) and ``timing_slow`` at every corner; the 50 ns two-MIP run at ss_cold (design notes)
    * - R2
      - A bias source for several times 0.1 mA within 0.41 V of headroom couples vdd into ``in``

@@ -196,7 +196,10 @@ the last ``signoff sim signoff/channel.toml model --corner tt``, or the file giv
 ``MODEL_PARAMETERS``. Each first finds the p.e., the mean baseline and the code for 60 p.e. at each
 delay code from the model, as the model bench does. Results go to ``build/records/NAME.json``.
 
-The figures below come from the parameters of the tt run above, on 21 December 2026.
+The figures below come from the parameters of the model bench's tt run on commit b08de08, before
+the mean loop and the half-size DLED, and were not run again after that revision. The records of
+the current model need ``make model-trains``, ``make model-false`` and ``make model-scan`` on the
+parameters of a new tt run.
 
 Five-MIP trains
 ~~~~~~~~~~~~~~~

@@ -83,15 +83,16 @@ Results
 Findings
 --------
 
-In the run named above (commit a67034f, ct_dled extracted, the other blocks as schematics with
-estimated wire loads), every row held at every crossing except one.
+In the run named above (commit 4a0bde1, after the revision for supply coupling and noise, ct_dled
+extracted, the other blocks as schematics with estimated wire loads), every row held at every
+crossing except one.
 
-delay_lowest reads 0.358 ns at fast_hot and 0.275 ns at fast_high_rc against 0.25 ns, while the
-sign-off corners read 0.199 ns at most. The inverting mirror's lag grows with temperature faster
-than the direct gate's stand-in, and the attempts to make the stand-in follow the transistors are
-in the design notes. The case is listed in signoff/pending.
+delay_lowest reads 0.429 ns at fast_hot and 0.324 ns at fast_high_rc against 0.25 ns (0.358 and
+0.275 ns before the revision), while the sign-off corners read 0.245 ns at most. The inverting
+mirror's lag grows with temperature faster than the direct gate's stand-in, and the half-size
+mirror with its balance capacitor lags more than the full-size one did. The attempts to make the
+stand-in follow the transistors are in the design notes, and the case is listed in signoff/pending.
 
-timing_threshold reads 60.0 to 63.1 p.e., with the 12 uA pedestal (94.5 p.e. at fast_high_rc with
-the first cut's 6.5 uA). Every crossing gave exactly one firing, 2.85 to 3.23 ns after the MIP
-started. The discriminator's hold reads 28.6 to 35.1 ns and its input capacitance 43.3 fF at most,
-the conveyor's phase margin 51.0 degrees at least, and the power 9.35 mW at most.
+timing_threshold reads 60.1 to 63.1 p.e. Every crossing gave exactly one firing, 3.02 to 3.44 ns
+after the MIP started. The discriminator's hold reads 28.6 to 35.1 ns and its input capacitance
+43.3 fF at most, the conveyor's phase margin 48.9 degrees at least, and the power 9.00 mW at most.

@@ -100,7 +100,7 @@ Operating conditions
 Operating figures at the typical corner
 ---------------------------------------
 
-The figures below come from the whole run of ``.ci/run`` in a clean clone of commit 0151334 on
+The figures below come from the whole run of ``.ci/run`` in a clean clone of commit 4a0bde1 on
 21 December 2026, with ct_dled extracted.
 
 .. list-table::
@@ -110,19 +110,19 @@ The figures below come from the whole run of ``.ci/run`` in a clean clone of com
      - Value
      - Source
    * - One p.e. at ``vo``, delay code 2
-     - 0.83 mV (0.69 to 1.20 mV over the corners)
+     - 0.77 mV (0.67 to 1.16 mV over the corners)
      - timing bench, ``pe_mv``
    * - Direct-path transimpedance R_T
      - 1.24 kOhm
      - cancel bench, ``rt_ohm``
    * - Threshold code for 60 p.e., delay code 2
-     - 25 (60.6 p.e.), trip point 59.5 p.e.
+     - 29 (60.2 p.e.), trip point 59.0 p.e.
      - timing bench
    * - Dark baseline rms at ``vo``, delay code 2
-     - 10.9 mV over 50 to 250 ns (about 13 p.e.)
+     - 10.4 mV over 50 to 250 ns (about 13 p.e.)
      - dark record of the timing bench (``dark.txt``)
    * - Supply current
-     - 5.36 mA
+     - 5.23 mA
      - power bench, ``ma``
    * - DAC LSB, pedestal
      - 1.00 uA, 12 uA
@@ -185,7 +185,7 @@ The 55 GHz dark train at delay code 3 and with the delay path disabled (cancel b
 
 .. image:: mip.png
 
-One MIP at 150 ns in the dark train at delay code 2 with the threshold at 60.6 p.e. (timing bench,
+One MIP at 150 ns in the dark train at delay code 2 with the threshold at 60.2 p.e. (timing bench,
 tt).
 
 .. image:: delay_corners.png
@@ -228,5 +228,5 @@ sensor's dark and MIP trains but no device noise. The stretch row toa_jitter (30
 the model by four to seven times, because the dark baseline of about 13 p.e. rms meets a MIP edge
 of finite slope at the 60 p.e. threshold. The timing bench gives the same limit on transistors as
 its dark-count jitter (``jitter_ps``, the dark record's rms at ``vo`` over the MIP's slope at the
-trip point), a figure that gates nothing: JITTERS. Two MIPs 50 ns apart at ss_cold fire twice,
+trip point), a figure that gates nothing: 141 ps at tt, 230 ps at ss_hot, 154 ps at ss_cold, 106 ps at ff_cold. Two MIPs 50 ns apart at ss_cold fire twice,
 each within 3 ns, in a run outside the sign-off that the design notes record.

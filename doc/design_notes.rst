@@ -890,9 +890,36 @@ common gate's bias less the sink's current and no dark mean. The bench ``timing_
 same MIP in 10 MHz of dark counts (seed 5502) at every corner. Before the revision the timing bench
 at 10 MHz fired 3.85 ns after the MIP at tt and 4.50 ns at ss_hot, because the mirror pair then ran
 on the common gate's 0.1 mA alone. With the standing current held by the mean loop, ``.ci/run`` in
-a clean clone of commit CICOMMIT gave:
+a clean clone of commit 4a0bde1 gave:
 
-SLOWTABLE
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Firings
+     - Time after the MIP (ns)
+     - One p.e. (mV)
+     - Threshold code (p.e.)
+   * - tt
+     - 1
+     - 3.07
+     - 0.596
+     - 26 (62.2)
+   * - ss_hot
+     - 1
+     - 3.62
+     - 0.592
+     - 22 (61.4)
+   * - ss_cold
+     - 1
+     - 3.40
+     - 0.907
+     - 35 (62.4)
+   * - ff_cold
+     - 1
+     - 2.57
+     - 0.522
+     - 30 (63.5)
 
 Supply coupling after the revision
 ----------------------------------
@@ -1088,10 +1115,11 @@ Each attempt below was run at the corner named, on the schematic.
      - 4: the revision (mean removed at ``iout``, half-size DLED, cascoded bias source, quieter
        conveyor with cascoded pair, mirror capacitance balanced, TIA and DAC changes above)
      - met: 1.33 uA at tt, 1.76 uA at ss_hot, 1.05 uA at ss_cold, 1.67 uA at ff_cold (supply bench
-       on 6e9dee6); the sign-off run's figures are in the results table
+       on 6e9dee6); 1.93 uA at worst (ff_cold) in ``.ci/run`` on commit 4a0bde1
    * - noise (ss_hot)
      - 4: the same revision
-     - met: 2.89 uA (peak 546 Ohm, ``sizing/noise_budget.py`` on the final circuit)
+     - met: 2.91 uA in ``.ci/run`` on commit 4a0bde1 (2.89 uA and a peak of 546 Ohm in
+       ``sizing/noise_budget.py`` on commit 8f8ee03)
    * - delay_lowest (ff, 85 C crossings)
      - 4: a PMOS in triode as the direct gate's resistor, so that the stand-in's RC would follow
        the PMOS mirror (not built)

@@ -131,9 +131,8 @@ code the lowest at or above 60 p.e. It plays 50 dark records (seeds 7001 to 7050
 the mean shape at 150 ns, its 6000 p.e. as a smooth exponential current of 40 ns with no photon
 noise. ``toa_rms_ps`` is the rms spread of the first firing after 150 ns over the 50 records.
 
-``signoff sim signoff/channel.toml model --corner CORNER`` on 21 December 2026 (commit b08de08,
-ct_dled extracted) gave the figures below. The tt run was repeated after the merge at commit 38d858a
-with the same figures.
+``.ci/run`` in a clean clone of commit 4a0bde1 (``signoff run signoff/channel.toml``, ct_dled
+extracted) gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -147,45 +146,46 @@ with the same figures.
      - toa mean (ns)
      - toa_rms_ps
    * - tt
-     - 0.2484
-     - 0.2457
-     - 1.07
-     - 0.824
-     - 25 (61.9)
-     - 3.53
-     - 168
+     - 0.2392
+     - 0.2296
+     - 4.16
+     - 0.769
+     - 29 (60.5)
+     - 3.67
+     - 199
    * - ss_hot
-     - 0.2773
-     - 0.2730
-     - 1.58
-     - 0.909
-     - 26 (62.5)
-     - 4.21
-     - 223
+     - 0.2588
+     - 0.2468
+     - 4.85
+     - 0.761
+     - 25 (61.5)
+     - 4.35
+     - 274
    * - ss_cold
-     - 0.3228
-     - 0.3154
-     - 2.35
-     - 1.158
-     - 38 (61.0)
-     - 3.88
-     - 191
+     - 0.3236
+     - 0.3096
+     - 4.53
+     - 1.154
+     - 39 (60.1)
+     - 4.06
+     - 220
    * - ff_cold
-     - 0.2207
-     - 0.2195
-     - 0.53
-     - 0.693
-     - 24 (62.7)
-     - 2.94
-     - 117
+     - 0.2177
+     - 0.2079
+     - 4.74
+     - 0.669
+     - 33 (62.1)
+     - 3.07
+     - 139
 
 The row model_agreement (at most 15 %) is met at every corner. The stretch row toa_jitter (at most
-30 ps) is missed by four to seven times. No record fired before its MIP. A run takes about two
-minutes a corner on two threads, most of it the two transistor records.
+30 ps) is missed by five to nine times. A run takes a few minutes a corner, most of it the two
+transistor records.
 
 The bench prints each parameter as ``param_NAME`` in SI units and the rms error of each fit
 (``input_fit_rms`` and ``tia_fit_rms`` relative, ``conveyor_fit_rms`` and ``dled_fit_rms`` in
-amperes per ampere). At tt they are 0.045, 0.027, 0.013 and 0.0035.
+amperes per ampere, ``mean_fit_rms`` and ``shunt_fit_rms`` relative), and ``start_pct``, the
+transistor records' start against the operating point at the train's mean.
 
 Long records
 ------------

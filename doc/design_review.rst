@@ -141,14 +141,14 @@ hand and with short runs of its own, and reported the cases below.
      - breaks noise
      - None yet: one input device of about 30 mS with a small reference side needs about 2 mA,
        which the power row cannot give without savings elsewhere. The noise row stays open.
-     - ``noise`` bench, ``conveyor_ua`` (3.0 uA at ss_hot); pending.
+     - ``noise`` bench, ``conveyor_ua``; met since the revision for supply coupling and noise (below).
    * - A2
      - The switches and resistors in the two output gates add 1.3 to 1.65 uA in the row's terms,
        on top of 2.6 to 3.2 uA from the mirror outputs.
      - breaks noise
      - Partly done: the gate paths were made four times lower in impedance (5.9 to 5.1 uA). Lower
        still, with larger capacitors and mirror outputs at L of 1 or more, is left open.
-     - ``noise`` bench, ``sum_ua`` (2.9 uA at ss_hot); pending.
+     - ``noise`` bench, ``sum_ua``; met since the revision for supply coupling and noise (below).
    * - A3
      - A plain RC timer spreads 1.9 to 1 between ss_hot and ff_cold, wider than the 25 to 40 ns
        hold window.
@@ -219,7 +219,7 @@ one-line changes to the measurement code run against its tests.
        cascode level taken from ``vri`` and filtered to vss. The row reads 4.9 to 6.7 uA. The
        largest path left is the DLED's inverting mirror, whose gate and output cascode source
        follow vdd (3.1 uA at tt). Three attempts are recorded and the row stays open.
-     - ``supply`` bench at every corner; the path analysis in the design notes; pending.
+     - ``supply`` bench at every corner; the path analysis in the design notes; met since the revision (below).
    * - B2
      - The noise row read 4.18 uA at ss_hot, because it divides by the code-2 peak, about a fifth
        of the direct one.
@@ -228,7 +228,7 @@ one-line changes to the measurement code run against its tests.
        lowered the conveyor's share. The row reads 3.74 uA. A faster conveyor loop raised the
        divisor further only by losing phase margin. Three attempts are recorded and the row stays
        open.
-     - ``noise`` bench with its shares; pending.
+     - ``noise`` bench with its shares; met since the revision (below).
    * - B3
      - Code 0 read -0.084 ns at ss_cold, so the delayed copy led and each cell's response began
        with its negative lobe; that same lobe gave four firings in function_code0 at ss_cold.
@@ -310,7 +310,7 @@ points, and reported the cases below. Figures marked as estimates are the review
      - breaks noise
      - None yet. The next attempt widens the pair towards weak inversion, lengthens the fold
        sources, and runs the DLED's NMOS copies at lower gm/ID, within a new power budget.
-     - ``noise`` bench; pending.
+     - ``noise`` bench; met since the revision (below).
    * - C2
      - 9.65 mW at tt leaves 0.35 mW under the limit, and ff_cold reads 10.3 mW. The pair's tail
        (1.8 mA) exceeds one fold source (about 1 mA, estimated), so a fully steered pair empties one
@@ -326,7 +326,7 @@ points, and reported the cases below. Figures marked as estimates are the review
      - breaks supply_coupling
      - None yet: the delayed copy's inversion must move to a vss-referenced path, or the direct
        path must carry a matched coupling, and the conveyor's path must return to about 0.4 uA.
-     - ``supply`` bench; pending.
+     - ``supply`` bench; met since the revision (below).
    * - C4
      - On the plan's p.e. scale the residual at ff, 85 C, 1.89 V is 53 to 130 p.e. and spreads
        by about 50 uA over the mismatch run at tt, which no single pedestal fits in 63 codes.

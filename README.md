@@ -80,10 +80,10 @@ From the run `signoff run signoff/channel.toml (.ci/run in a clean clone)` on co
 
 <!-- end of results -->
 
-The whole `.ci/run` took 21.1 minutes in a clean clone of commit 0151334 on this machine's 8 cores
-(pytest 24 s, then the sign-off runs of the channel and of the drawn core). In that run the slowest
-bench at one corner, the timing bench with its single-cell, dark and MIP records of the whole
-channel, took 3.5 minutes while every core was busy.
+The whole `.ci/run` took 54.8 minutes in a clean clone of commit 4a0bde1 on this machine's 8 cores
+(pytest, then the sign-off runs of the channel, 40 minutes for its rows and 12 for its planted
+faults, and of the drawn core), while `make crossings` ran beside it on two more threads for its
+first 26 minutes. The timing bench at one corner took 8.3 minutes in that run.
 
 ## Use
 
@@ -97,8 +97,7 @@ On a fresh machine with the tools below, from a clone of this repository:
 with its interpreter, so a system Python that refuses `pip install` is never changed. It needs
 Python 3.11 or later with its venv module (Debian's python3-venv).
 
-`make demo` runs the timing bench at the typical corner and prints what the channel detected (3.2
-minutes on one thread once `make` has built).
+`make demo` runs the timing bench at the typical corner and prints what the channel detected.
 `make crossings` runs the crossings outside CI, `make loop-startup` the mean loop's start-up from a
 ramp of vdd, and `make results` writes the results table from the last whole sign-off run. `make model-trains`, `make model-false` and `make model-scan` run the
 model's long records, whose results the behavioural model document records.

@@ -325,7 +325,7 @@ wrdata disc.txt {vectors} v(xdisc3.hyst)
 .control
 set wr_singlescale
 set wr_vecnames
-save {VO} {timing.DEVICES}
+save {VO} {start.SAVE}
 {self.settled(name)}
 tran 20p 250n 0 20p
 wrdata {name}.txt {VO}

@@ -5,6 +5,7 @@ mean, then a "record NAME" block after each tran with the same currents at t = 0
 current is the common gate's less what the mean sink, the shunt and its sense device take from iout, since the
 drawn DLED core has no schematic device names.
 """
+import math
 from pathlib import Path
 
 COMMON_GATE = "@m.xchannel.xcore.xconveyor.xmcg.msky130_fd_pr__pfet_01v8_lvt[id]"
@@ -12,6 +13,7 @@ SINK = "@m.xchannel.xcore.xmean.xms.msky130_fd_pr__nfet_01v8[id]"
 SHUNT = "@m.xchannel.xcore.xmean.xmsh.msky130_fd_pr__nfet_01v8[id]"
 SENSE = "@m.xchannel.xcore.xmean.xmsd.msky130_fd_pr__pfet_01v8_lvt[id]"
 CURRENTS = (COMMON_GATE, SINK, SHUNT, SENSE)
+SAVE = " ".join(CURRENTS)
 
 
 class StartError(ValueError):
@@ -52,7 +54,7 @@ def read(path):
             value = float(words[2])
         except ValueError:
             raise StartError(f"{path}:{number}: garbled value {words[2]!r}") from None
-        if value != value or abs(value) == float("inf"):
+        if not math.isfinite(value):
             raise StartError(f"{path}:{number}: value {words[2]} is not finite")
         current[1][name] = value
 

@@ -18,7 +18,6 @@ BASE = (5e-9, 9.9e-9)
 WINDOW = (50e-9, 250e-9)
 MIP_START = 150e-9
 SLOPE_HALF_WIDTH = 50e-12
-DEVICES = " ".join(start.CURRENTS)
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
 
 
@@ -80,7 +79,7 @@ xpins dly0 dly1 dly_en thr0 thr1 thr2 thr3 thr4 thr5 hit vdd ct_pins
 .control
 set wr_singlescale
 set wr_vecnames
-save {VO} {DEVICES}
+save {VO} {start.SAVE}
 {self.settled("single")}
 tran 5p 30n 0 10p
 wrdata single.txt {VO}
@@ -105,7 +104,7 @@ wrdata single.txt {VO}
 .control
 set wr_singlescale
 set wr_vecnames
-save {VO} {VBL} {HIT} {DEVICES}
+save {VO} {VBL} {HIT} {start.SAVE}
 {self.settled(name)}
 tran 20p 250n 0 20p
 wrdata {name}.txt {VO} {VBL} {HIT}

@@ -1036,6 +1036,25 @@ cascodes and the 2.6 pF compensation capacitor, which the supply row needed, low
 627 Ohm (f55ac04, 2.65 uA) to 546 Ohm, and the figure rose to 2.89 uA, 0.11 uA under the limit.
 About 47 % of the total lies above 100 MHz, where the TIA's part is almost all of its share.
 
+Failures met in the benches during the revision
+-----------------------------------------------
+
+``.ci/run`` installed NumPy, pytest and gdstk with a system-wide ``pip install``, which a stock
+Debian Python refuses (PEP 668), and it passed only because another Python stood first on PATH.
+``make`` now builds a virtual environment under ``build/venv`` and runs every Python step and every
+command that signoff starts from a make target with its interpreter.
+
+The first start files had no currents after the second record of the cancel and delay decks. A
+``reset`` between records drops the saved device currents, and ngspice then reported "indexing a
+scalar". Each deck now repeats its ``save`` after every ``reset``.
+
+The model bench stopped on the first combined circuit because its conveyor run had no ct_mean, so
+the half-size DLED took the whole 2 mA and the input fit found no inductive part. The conveyor run
+now loads the conveyor with ct_mean and the DLED through sense sources. Later the model bench at tt
+stopped on the NMOS shunt's sharp knee, because a trial step of the fit overflowed. A step into
+the residual's non-finite range is now rejected like one that costs more, with a pytest case that
+failed before.
+
 Attempts on the rows still open
 -------------------------------
 

@@ -70,18 +70,19 @@ xmn2 dn dn vss vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.5 ad=1.02 as=1.02 pd=7.
 xmfs vfbd vbn vss vss sky130_fd_pr__nfet_01v8 w=14 l=1 ad=4.06 as=4.06 pd=28.58 ps=28.58
 xmfd vfbd vfbd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrfb vfbd vfb vss sky130_fd_pr__res_high_po w=0.35 l=21
-xcfb vdd vfb sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* 12.8 pF, so that vfb follows a supply edge against the fold sources' overlap to f1 and f2
+xcfb vdd vfb sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 
-* cascode bias, a follower of vri filtered to vss
-* The fold nodes then sit a fixed step under in, which tracks g over the corners far better than a
-* resistor drop does, so both the fold sources and the cascodes keep their Vsd at 1.71 V and 85 C.
-* The follower's gate takes vri through its own filter, since its overlap from vdd moved vri.
-xrrf vri vrf vss sky130_fd_pr__res_high_po w=0.35 l=600
-xcrf vrf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xmlf vdd vrf nlf vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmls nlf vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmlp ncfr vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrlf ncfr nlf vss sky130_fd_pr__res_high_po w=0.35 l=18
+* cascode bias, a replica of g filtered to vss
+* A level 0.06 V above vri from its own diode and resistor, less the Vsg of a device at the
+* common gate's density, puts vcf about 0.1 V above g at every corner. The fold sources then keep
+* their Vsd at ss and -30 C and the cascodes theirs at ff and 85 C, which a follower of vri could
+* not do at both.
+xmgs nq vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 m=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xrgq nq nqd vss sky130_fd_pr__res_high_po w=0.35 l=58.6
+xmgd nqd nqd vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.25 ad=0.44 as=0.44 pd=3.58 ps=3.58
+xmgr ncfr ncfr nq nq sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.35 ad=1.02 as=1.02 pd=7.58 ps=7.58
+xmgk ncfr vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrcff ncfr vcf vss sky130_fd_pr__res_high_po w=0.35 l=95
 xccf vcf vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
@@ -112,7 +113,8 @@ cw7 vfb vss 5f
 cw15 vfbd vss 5f
 cw8 ncl vss 5f
 cw9 ncfr vss 5f
-cw10 nlf vss 5f
+cw10 nq vss 5f
+cw20 nqd vss 5f
 cw11 nib vss 10f
 cw12 vbi vss 5f
 cw13 vbc vss 5f
@@ -120,5 +122,4 @@ cw14 nbx vss 5f
 cw16 p1 vss 10f
 cw17 p2 vss 10f
 cw18 vrc vss 5f
-cw19 vrf vss 5f
 .ends ct_conveyor

@@ -25,9 +25,9 @@ xmcq sum vcp ps_out ps_out sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=12 ad=1.45 as
 * output side ground capacitance
 * pd and pd_m follow vdd and carry the delayed cascode's drain, the pd wiring and the cascode well
 * to ground, so each supply edge adds their C dV/dt to the mirrored current. Capacitance on ps_out
-* takes it back off the output. It also slows the mirror, so its size is set by the code-0 delay
-* at ff_cold, and the direct gate's stand-in grew with it.
-xcbal ps_out vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6
+* takes it back off the output. It also slows the mirror, and a larger one overshoots at ss_cold,
+* where the mirror is fastest.
+xcbal ps_out vss sky130_fd_pr__cap_mim_m3_1 w=6.6 l=6.6
 
 * nmos cascode bias: a cascode-density diode plus 0.35 V
 xmbn vcn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
@@ -35,11 +35,14 @@ xrbn vcn vcn_d vss sky130_fd_pr__res_high_po w=0.35 l=33.5
 xmbnd vcn_d vcn_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbn vcn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* pmos cascode bias: a cascode-density diode plus 0.4 V below vdd, decoupled to vdd
-xmbp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrbp vcp_d vcp vss sky130_fd_pr__res_high_po w=0.35 l=38
+* pmos cascode bias: a cascode-density diode plus about 0.5 V below vdd, decoupled to vdd
+* The drop keeps the mains out of triode at ff and 85 C, where their Vdsat is largest. The sink is
+* long for a low gds and the capacitor's bottom plate sits on vdd, because any part of a supply edge
+* that vcp misses reaches the mains' Vsd.
+xmbp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xrbp vcp_d vcp vss sky130_fd_pr__res_high_po w=0.35 l=56
 xmbpd vcp_d vcp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcbp vdd vcp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcbp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * direct gate
 xsdn iin vdd rd vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32

@@ -100,8 +100,8 @@ Operating conditions
 Operating figures at the typical corner
 ---------------------------------------
 
-The figures below come from the whole run of ``.ci/run`` in a clean clone of commit 4a0bde1 on
-21 December 2026, with ct_dled extracted.
+The figures below come from the whole run of ``signoff run signoff/channel.toml`` on commit 18ff750
+on 22 December 2026, with ct_dled extracted.
 
 .. list-table::
    :header-rows: 1
@@ -110,19 +110,19 @@ The figures below come from the whole run of ``.ci/run`` in a clean clone of com
      - Value
      - Source
    * - One p.e. at ``vo``, delay code 2
-     - 0.77 mV (0.67 to 1.16 mV over the corners)
+     - 0.78 mV (0.66 to 1.24 mV over the corners)
      - timing bench, ``pe_mv``
    * - Direct-path transimpedance R_T
-     - 1.24 kOhm
+     - 1.25 kOhm
      - cancel bench, ``rt_ohm``
    * - Threshold code for 60 p.e., delay code 2
-     - 29 (60.2 p.e.), trip point 59.0 p.e.
+     - 30 (62.0 p.e.), trip point 60.8 p.e.
      - timing bench
    * - Dark baseline rms at ``vo``, delay code 2
-     - 10.4 mV over 50 to 250 ns (about 13 p.e.)
+     - 10.1 mV over 50 to 250 ns (about 13 p.e.)
      - dark record of the timing bench (``dark.txt``)
    * - Supply current
-     - 5.23 mA
+     - 5.22 mA
      - power bench, ``ma``
    * - DAC LSB, pedestal
      - 1.00 uA, 12 uA
@@ -137,11 +137,12 @@ the samples where the row has them. The crossings outside CI are in the crossing
 
 .. include:: results.rst
 
-Noise at ss_hot is 8.3 uA^2 in the row's own terms, of which the auxiliary pair gives 3.3, the
-fold sources and load 1.0, the DLED's devices 2.8 and the TIA 0.4. The largest paths of supply
-coupling at tt are the DLED's inverting mirror (0.6 uA, its two sides' ground capacitance balanced)
-and the conveyor's fold nodes (0.4 uA), partly cancelled by the gate switches' paths. The design
-notes give the budget per source and each path's share before and after the revision.
+Noise at ss_hot is 8.5 uA^2 in the row's own terms, of which the auxiliary pair gives 3.3, the
+fold sources and load 1.0, the DLED's devices 3.0 and the TIA 0.5. Supply coupling is largest at
+ff, 85 C and 1.71 V (1.92 uA), where the DLED's inverting mirror gives 1.3 uA and the conveyor's
+fold sources 0.6 uA, partly cancelled by the TIA and the common gate's bias source. At tt the same
+two paths give about 0.5 uA each. The design notes give the budget per source and each path's
+share.
 
 Behavioural model
 -----------------
@@ -185,7 +186,7 @@ The 55 GHz dark train at delay code 3 and with the delay path disabled (cancel b
 
 .. image:: mip.png
 
-One MIP at 150 ns in the dark train at delay code 2 with the threshold at 60.2 p.e. (timing bench,
+One MIP at 150 ns in the dark train at delay code 2 with the threshold at 62.0 p.e. (timing bench,
 tt).
 
 .. image:: delay_corners.png
@@ -225,8 +226,8 @@ loads, and the logic in the channel benches is the synthesised netlist, not the 
 Mismatch is simulated at the typical corner only, in the rows that carry samples. Noise comes from
 ``.noise`` alone, because the devices are silent in a transient, so the timing records carry the
 sensor's dark and MIP trains but no device noise. The stretch row toa_jitter (30 ps) is missed on
-the model by four to seven times, because the dark baseline of about 13 p.e. rms meets a MIP edge
+the model by 4.5 to 9 times, because the dark baseline of about 13 p.e. rms meets a MIP edge
 of finite slope at the 60 p.e. threshold. The timing bench gives the same limit on transistors as
 its dark-count jitter (``jitter_ps``, the dark record's rms at ``vo`` over the MIP's slope at the
-trip point), a figure that gates nothing: 141 ps at tt, 230 ps at ss_hot, 154 ps at ss_cold, 106 ps at ff_cold. Two MIPs 50 ns apart at ss_cold fire twice,
+trip point), a figure that gates nothing: 137 ps at tt, 222 ps at ss_hot, 144 ps at ss_cold, 102 ps at ff_cold. Two MIPs 50 ns apart at ss_cold fire twice,
 each within 3 ns, in a run outside the sign-off that the design notes record.

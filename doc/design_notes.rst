@@ -480,7 +480,7 @@ capacitor) could not change this, because the fault is the node that follows vdd
 
 The auxiliary amplifier is now a folded cascode, so that ``g`` is held against vss. The NMOS pair
 folds into PMOS sources, and PMOS cascodes carry the difference down to an NMOS mirror. The cascode
-gates sit on ``vcf``, which a follower of ``vri`` sets and a MIM capacitor holds to vss, and each
+gates sit on ``vcf``, a level about 0.1 V above ``g`` that a MIM capacitor holds to vss, and each
 cascode well is on its own fold node. Every device on ``g`` then has its other terminals on quiet
 nodes, and the pair's drains no longer follow vdd. The fold sources take their gate from a diode
 decoupled to vdd, and what they inject reaches ``g`` from both halves, one of them through the mirror,
@@ -504,11 +504,10 @@ Fold headroom at 1.71 V and 85 C
 The first folded amplifier took its cascode level from 10 uA in 78 kOhm. At ss_cold the fold sources
 kept 31 mV of Vsd above Vdsat, and at ff, 85 C and 1.71 V the cascode fell 10 mV into triode.
 ``g`` sits at ``in`` less the common gate's Vsg, which is 0.28 V at fast and hot and 0.67 V at slow
-and cold, and a resistor drop tracks neither. The cascode level is now an lvt follower of ``vri``
-plus 10 uA in 17 kOhm, so that the fold nodes sit about 50 mV under ``in``, and the fold sources run
-at gm/ID 6. At 1.32 mA the smallest margins of Vds over Vdsat are 77 mV on the fold sources at
-ss_cold and 0 mV on the output cascode at ff, 85 C, 1.71 V, where it carries 0.13 mA with 0.15 V
-across it in weak inversion.
+and cold, and a resistor drop tracks neither. The cascode level then became an lvt follower of
+``vri`` plus 10 uA in 17 kOhm, which left the fold cascodes near triode at ff, 85 C and 1.71 V and
+was later replaced by a replica of ``g`` (see the section on supply coupling at ff and 85 C). The
+fold sources run at gm/ID 6.
 
 Loop windup after a MIP
 -----------------------
@@ -965,13 +964,117 @@ inverting mirror, and 85 fF put code 0 at 0.260 ns at ff_cold. Taking the pair c
 the replica level 0.2 V above ``in`` (not kept) closed a second loop through ``in``, and lowering
 ``vri`` by 50 mV (not kept) let the shunt conduct and cost 4 % of the transimpedance.
 
+Supply coupling at ff and 85 C
+------------------------------
+
+The specification holds supply coupling at every corner, and ff at 85 C lies between the sign-off
+corners. On commit 2a839d1 the supply bench read 2.62 uA there at 1.71 V and 2.49 uA at 1.89 V
+against 1.93 uA at ff_cold, because its balance of paths had been set at the four sign-off corners
+only. The row ``supply_coupling_hot`` now holds the bench at ff and 85 C at both ends of the supply.
+
+The growth came from two blocks. The inverting mirror's mains left saturation. At ff and 85 C their
+Vdsat is 0.36 V while ``vcp`` left them 0.30 V of Vsd, so their gds doubled and the output cascode's
+finite gain passed the supply edge to ``sum``. Its share, rebuilt from AC, rose from 1.74 to
+2.06 uA. ``vcp`` also followed vdd by only 0.93 at 1 MHz, because of its sink's gds. In the
+conveyor the fold cascodes sat at the edge of triode with a gain of 3 to 4, so the fold sources'
+common injection no longer cancelled at ``g``. The fold's share rose from 0.48 to 0.79 uA. The
+follower of ``vri`` that set their gates tracked one NMOS Vgs over temperature, while the room
+they needed follows two lvt PMOS Vsg, the common gate's and their own.
+
+The repair:
+
+- ``vcp`` sits about 0.5 V plus a cascode-density Vsg below vdd (``xrbp`` 56 squares in place of
+  38), its sink is at L = 2 for a lower gds, and its 3.2 pF capacitor to vdd has the bottom plate on
+  vdd.
+- The balance capacitor on ``ps_out`` is 91 fF (from 66 fF).
+- The fold cascodes' gate comes from a replica of ``g``, a level 0.06 V above ``vri`` less the Vsg
+  of an lvt device at the common gate's density, so ``vcf`` sits about 0.1 V above ``g`` at every
+  corner.
+- The fold sources' gate capacitor to vdd is 12.8 pF (from 3.2 pF), so that ``vfb`` follows a
+  supply edge against the fold sources' overlap to the fold nodes.
+
+Each candidate below was applied to commit 2a839d1 and measured with ``signoff sim
+signoff/channel.toml supply --corner tt,ss_hot,ss_cold,ff_cold`` (ct_dled extracted), which also
+runs each corner at 85 C and both supply ends. The last column but one gives the other corners,
+tt at 85 C among them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 20 26 10
+
+   * - Candidate
+     - ff, 85 C, 1.71 V and 1.89 V (uA)
+     - Other corners (uA)
+     - Kept
+   * - 1: ``vcp`` drop raised (``xrbp`` 56 squares in place of 38)
+     - 2.33, 2.14
+     - ff_cold 1.57
+     - yes
+   * - 2: inverting mirror's cascodes twice as wide
+     - 2.32, 2.22
+     - ff_cold 2.04
+     - no
+   * - 3: fold cascodes' gate from ``vbc``, 0.2 V above ``g`` but taken from ``in``
+     - 2.14 with other changes
+     - the stability bench's loop gain started near -180 degrees at tt, ss_cold and ff_cold, a
+       second loop through ``in``
+     - no
+   * - 4: common gate's bias source and its diode at L = 1
+     - 2.49, 2.39
+     - ss_cold 1.91
+     - no
+   * - 5: that diode at four times the current
+     - 2.59, 2.45
+     - ss_cold 2.06
+     - no
+   * - 6: 1, with the ``vcp`` sink at L = 2 and its capacitor 3.2 pF with the bottom plate on vdd
+     - 2.17, 2.02
+     - 1.08 to 1.68
+     - yes
+   * - 7: 6, with a balance capacitor of 102 fF
+     - 2.04, 1.86
+     - ss_cold 1.44
+     - no
+   * - 8: 6, with a balance capacitor of 91 fF
+     - 2.07, 1.91
+     - 1.05 to 1.57
+     - yes
+   * - 9: 8, with 12.8 pF on ``vfb``
+     - 1.95, 1.78
+     - 0.96 to 1.47
+     - yes
+   * - 10: 9, with the replica of ``g`` for ``vcf``
+     - 1.92, 1.71
+     - 0.97 to 1.49
+     - yes
+   * - 11: 10, with the fold sources at L = 1 and twice as wide
+     - 1.87, 1.72
+     - ss_cold 1.52, conveyor margin 46.7 deg at ss_cold
+     - no
+   * - 12: 10, with ``vcf`` 0.05 V higher
+     - 1.99, 1.73
+     - ss_hot 1.80
+     - no
+
+``signoff run signoff/channel.toml`` on commit 18ff750 read 0.97 uA at tt, 1.46 uA at ss_hot,
+1.14 uA at ss_cold, 1.23 uA at ff_cold, and 1.92 and 1.71 uA at ff and 85 C with 1.71 and 1.89 V.
+Rebuilt from AC at ff, 85 C and 1.71 V (2.09 uA), the inverting mirror gives 1.33 uA at the instant
+of the peak, the fold sources 0.63, ct_bias 0.24 and the DAC 0.15, against -0.20 from the TIA and
+-0.16 from the common gate's bias source. At tt (1.01 uA) the mirror gives 0.48, the fold sources
+0.46, the DLED's gate switches 0.12, ct_bias 0.12 and the DAC 0.11, against -0.20 from the bias
+source and -0.10 from the TIA. In the same run code 0 of the delay reads 0.215 ns at ff_cold
+(0.245 ns before), 0.220 ns at tt, 0.216 ns at ss_hot and 0.052 ns at ss_cold (0.062 ns before).
+The conveyor's margin is 48.7 degrees at ss_cold (49.7 before), because the fold sources there now
+keep 0.4 V of Vsd and the crossover rose from 71 to 80 MHz, and noise reads 2.92 uA at ss_hot.
+
 Noise budget
 ------------
 
 The noise row's figure at ss_hot is the output noise to 1 GHz over the code-2 peak. The budget
 below is ``sizing/noise_budget.py`` at ss_hot, in uA^2 in the row's own terms. Before the revision
-it reproduced the bench exactly (3.7429 uA, 613.9 Ohm); the last column is the final circuit with
-the DLED core extracted from the sign-off run.
+it reproduced the bench exactly (3.7429 uA, 613.9 Ohm); the last column is the circuit of commit
+18ff750 with the DLED core extracted by ``signoff run signoff/channel.toml``, which it also
+reproduces exactly.
 
 .. list-table::
    :header-rows: 1
@@ -979,11 +1082,11 @@ the DLED core extracted from the sign-off run.
    * - Source
      - Before (745bf3a)
      - Quieter conveyor (59afd76)
-     - Final
+     - Final (18ff750)
    * - auxiliary pair
      - 5.69
      - 3.36
-     - 3.32
+     - 3.28
    * - tail, fold cascodes
      - 0.07
      - 0.21
@@ -991,7 +1094,7 @@ the DLED core extracted from the sign-off run.
    * - fold sources
      - 0.93
      - 0.57
-     - 0.82
+     - 0.81
    * - NMOS load
      - 1.07
      - 0.29
@@ -1003,7 +1106,7 @@ the DLED core extracted from the sign-off run.
    * - DLED copies, diode and inverting mirror
      - 4.20
      - 3.54
-     - 2.46
+     - 2.64
    * - DLED gate resistors and switches
      - 1.14
      - 0.96
@@ -1015,26 +1118,27 @@ the DLED core extracted from the sign-off run.
    * - TIA
      - 0.39
      - 0.33
-     - 0.44
+     - 0.48
    * - resistors, bias, DAC, sensor
      - 0.37
      - 0.37
-     - 0.42
+     - 0.43
    * - total
      - 14.01 (3.74 uA)
      - 9.74 (3.12 uA)
-     - 8.33 (2.89 uA)
+     - 8.51 (2.92 uA)
    * - code-2 peak
      - 614 Ohm
      - 668 Ohm
-     - 546 Ohm
+     - 527 Ohm
 
 In the conveyor candidate the wider auxiliary pair (m = 40 at the same current, gm/ID about 22)
 took its share from 5.69 to 3.36 uA^2 and the lvt load its share from 1.07 to 0.29 uA^2. The
 half-size DLED took the DLED's devices from 4.50 to 2.81 uA^2 although the peak fell. The pair's
 cascodes and the 2.6 pF compensation capacitor, which the supply row needed, lowered the peak from
-627 Ohm (f55ac04, 2.65 uA) to 546 Ohm, and the figure rose to 2.89 uA, 0.11 uA under the limit.
-About 47 % of the total lies above 100 MHz, where the TIA's part is almost all of its share.
+627 Ohm (f55ac04, 2.65 uA) to 546 Ohm, and the figure rose to 2.89 uA. On commit 18ff750 the
+figure is 2.92 uA, 0.08 uA under the limit. About 47 % of the total lies above 100 MHz, where the
+TIA's part is almost all of its share.
 
 Failures met in the benches during the revision
 -----------------------------------------------

@@ -283,6 +283,12 @@ one-line changes to the measurement code run against its tests.
        mismatch inside the DAC's range (60.0 p.e. at that crossing). disc_hold and disc_input are
        met at every crossing. The code-0 delay at the hot crossings stays listed.
      - ``make crossings`` and its document.
+   * - B9
+     - At ff and 85 C supply coupling read 2.62 uA, the inverting mirror's mains and the fold
+       cascodes near triode.
+     - breaks supply_coupling
+     - More Vsd for the mains, ``vcp`` tracking vdd, ``vcf`` from a replica of ``g``.
+     - row ``supply_coupling_hot``
 
 Review of the amended plan
 --------------------------

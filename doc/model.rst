@@ -131,8 +131,7 @@ code the lowest at or above 60 p.e. It plays 50 dark records (seeds 7001 to 7050
 the mean shape at 150 ns, its 6000 p.e. as a smooth exponential current of 40 ns with no photon
 noise. ``toa_rms_ps`` is the rms spread of the first firing after 150 ns over the 50 records.
 
-``.ci/run`` in a clean clone of commit 4a0bde1 (``signoff run signoff/channel.toml``, ct_dled
-extracted) gave the figures below.
+``signoff run signoff/channel.toml`` on commit 18ff750 (ct_dled extracted) gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -146,40 +145,40 @@ extracted) gave the figures below.
      - toa mean (ns)
      - toa_rms_ps
    * - tt
-     - 0.2392
-     - 0.2296
-     - 4.16
-     - 0.769
-     - 29 (60.5)
-     - 3.67
-     - 199
-   * - ss_hot
-     - 0.2588
-     - 0.2468
-     - 4.85
-     - 0.761
-     - 25 (61.5)
+     - 0.2341
+     - 0.2244
      - 4.35
-     - 274
+     - 0.773
+     - 30 (62.4)
+     - 3.71
+     - 188
+   * - ss_hot
+     - 0.2596
+     - 0.2471
+     - 5.05
+     - 0.776
+     - 24 (60.6)
+     - 4.36
+     - 272
    * - ss_cold
-     - 0.3236
-     - 0.3096
-     - 4.53
-     - 1.154
-     - 39 (60.1)
-     - 4.06
-     - 220
+     - 0.3290
+     - 0.3146
+     - 4.59
+     - 1.232
+     - 41 (60.6)
+     - 4.07
+     - 202
    * - ff_cold
-     - 0.2177
-     - 0.2079
-     - 4.74
-     - 0.669
-     - 33 (62.1)
+     - 0.2072
+     - 0.1961
+     - 5.65
+     - 0.665
+     - 34 (60.4)
      - 3.07
-     - 139
+     - 135
 
 The row model_agreement (at most 15 %) is met at every corner. The stretch row toa_jitter (at most
-30 ps) is missed by five to nine times. A run takes a few minutes a corner, most of it the two
+30 ps) is missed by 4.5 to 9 times. A run takes a few minutes a corner, most of it the two
 transistor records.
 
 The bench prints each parameter as ``param_NAME`` in SI units and the rms error of each fit

@@ -212,7 +212,7 @@ ss_cold). A MIP's peak passes that range for a few ns, and every function and ti
 it. With 3 mA into ``in`` the conveyor's loop gain falls but its phase margin stays above 57 degrees.
 
 At ff and 85 C, which the specification's ranges allow but the sign-off corners do not hold, code 0
-of the delay reads 0.32 to 0.43 ns on the extracted core against 0.25 ns (crossings document).
+of the delay reads 0.35 to 0.40 ns on the extracted core against 0.25 ns (crossings document).
 
 The benches drive every code pin from an ideal level through 1 kOhm and hold it for the whole run,
 so no pin edge occurs during a record; the response of the channel to a code change is not

@@ -36,7 +36,7 @@ xmbnd vcn_d vcn_d vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.25 ad=0.58 as=0.58 pd=
 xcbn vcn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * pmos cascode bias: a cascode-density diode plus about 0.5 V below vdd, decoupled to vdd
-* The drop keeps the mains out of triode at ff and 85 C, where their Vdsat is largest. The sink is
+* The drop gives the mains their Vdsat at ff and 85 C, where it is largest. The sink is
 * long for a low gds and the capacitor's bottom plate sits on vdd, because any part of a supply edge
 * that vcp misses reaches the mains' Vsd.
 xmbp vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -1159,6 +1159,88 @@ stopped on the NMOS shunt's sharp knee, because a trial step of the fit overflow
 the residual's non-finite range is now rejected like one that costs more, with a pytest case that
 failed before.
 
+Margins
+-------
+
+The binding rows of the specification and the project's row at ff and 85 C, with the worst figure
+of ``signoff run signoff/channel.toml`` on commit 18ff750 and its margin to the limit. The rows
+of exactly one firing, the logic's rows and the start rows have no margin to give. Noise,
+supply coupling at ff and 85 C, power and the conveyor's phase margin are under the 10 % that the
+team aims for. The noise row's margin is set by the auxiliary pair and the DLED's devices against
+the code-2 peak (noise budget above).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst (where)
+     - Margin
+   * - timing
+     - at most 5 ns
+     - 3.51 ns (ss_hot)
+     - 30 %
+   * - timing_threshold
+     - 60 to 66 p.e.
+     - 60.06 p.e. (ss_cold), 63.27 p.e. (ss_hot)
+     - the lowest code at or above 60
+   * - cancellation
+     - at most 0.5
+     - 0.315 (ss_cold)
+     - 37 %
+   * - cancellation_mismatch
+     - at most 0.5
+     - 0.228 (tt, sample 7)
+     - 54 %
+   * - delay_lowest
+     - at most 0.25 ns
+     - 0.220 ns (tt)
+     - 12 %
+   * - delay_highest
+     - at least 0.45 ns
+     - 0.620 ns (ff_cold)
+     - 38 %
+   * - delay_monotonic
+     - at least 0.001 ns
+     - 0.063 ns (ff_cold)
+     - 63 times
+   * - input_impedance
+     - at most 20 Ohm
+     - 2.74 Ohm (ss_hot)
+     - 86 %
+   * - noise
+     - at most 3 uA
+     - 2.92 uA (ss_hot)
+     - 3 %
+   * - supply_coupling
+     - at most 2 uA
+     - 1.46 uA (ss_hot)
+     - 27 %
+   * - supply_coupling_hot
+     - at most 2 uA
+     - 1.92 uA (ff, 85 C, 1.71 V)
+     - 4 %
+   * - power
+     - at most 10 mW
+     - 9.39 mW (tt)
+     - 6 %
+   * - conveyor_stability
+     - at least 45 deg
+     - 48.7 deg (ss_cold)
+     - 8 %
+   * - tia_stability
+     - at least 45 deg
+     - 83.5 deg (ff_cold)
+     - 86 %
+   * - model_agreement
+     - at most 15 %
+     - 5.65 % (ff_cold)
+     - 62 %
+   * - toa_jitter (stretch)
+     - at most 30 ps
+     - 272 ps (ss_hot)
+     - missed, 9 times the limit
+
 Attempts on the rows still open
 -------------------------------
 

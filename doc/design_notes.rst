@@ -973,9 +973,9 @@ against 1.93 uA at ff_cold, because its balance of paths had been set at the fou
 only. The row ``supply_coupling_hot`` now holds the bench at ff and 85 C at both ends of the supply.
 
 The growth came from two blocks. The inverting mirror's mains left saturation. At ff and 85 C their
-Vdsat is 0.36 V while ``vcp`` left them 0.30 V of Vsd, so their gds doubled and the output cascode's
-finite gain passed the supply edge to ``sum``. Its share, rebuilt from AC, rose from 1.74 to
-2.06 uA. ``vcp`` also followed vdd by only 0.93 at 1 MHz, because of its sink's gds. In the
+Vdsat is 0.36 V while ``vcp`` left them 0.30 V of Vsd, so their gm/gds fell to 3 to 4 (about 6 at
+ff_cold) and the output cascode's finite gain passed the supply edge to ``sum``. The mirror's share,
+rebuilt from AC, rose from 1.74 to 2.06 uA. ``vcp`` also followed vdd by only 0.93 at 1 MHz, because of its sink's gds. In the
 conveyor the fold cascodes sat at the edge of triode with a gain of 3 to 4, so the fold sources'
 common injection no longer cancelled at ``g``. The fold's share rose from 0.48 to 0.79 uA. The
 follower of ``vri`` that set their gates tracked one NMOS Vgs over temperature, while the room
@@ -1015,7 +1015,7 @@ tt at 85 C among them.
      - ff_cold 2.04
      - no
    * - 3: fold cascodes' gate from ``vbc``, 0.2 V above ``g`` but taken from ``in``
-     - 2.14 with other changes
+     - 2.14 at 1.71 V with 1 and the fold sources at L = 1
      - the stability bench's loop gain started near -180 degrees at tt, ss_cold and ff_cold, a
        second loop through ``in``
      - no

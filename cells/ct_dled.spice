@@ -45,17 +45,21 @@ xmbpd vcp_d vcp_d vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 
 xcbp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * direct gate
-xsdn iin vdd rd vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xsdp iin vss rd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
-xrd rd gdd vss sky130_fd_pr__res_high_po w=5.73 l=3
+* The PMOS half carries the switch: its Vsg is iin's level, which vdd does not move. The NMOS half
+* is small, because its Vgs follows vdd and at ss, 85 C and 1.71 V its body effect leaves it barely
+* on, so that a wide one makes the delays follow vdd.
+xsdn iin vdd rd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xsdp iin vss rd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=32 ad=37.12 as=37.12 pd=274.56 ps=274.56
+* 7 um long: with the switch it sets code 2, whose length the noise row needs (its peak grows with it)
+xrd rd gdd vss sky130_fd_pr__res_high_po w=5.73 l=7
 * stands for the inverting mirror's lag, so that the delayed copy trails at code 0 at every corner
-xcd gdd vss sky130_fd_pr__cap_mim_m3_1 w=15.75 l=15.75
+xcd gdd vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5
 
 * delayed gate: the same switch and resistor, then the code's capacitor
-* capacitors from the delay table of size_dled.py: 0.45, 0.69 and 0.78 ns at tt
-xsln iin bypb rl vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
-xslp iin byp rl vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
-xrl rl gdl vss sky130_fd_pr__res_high_po w=5.73 l=3
+* code 2 long, because the noise row divides by its peak; code 3 just above it, for the cancellation ratio
+xsln iin bypb rl vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xslp iin byp rl vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=32 ad=37.12 as=37.12 pd=274.56 ps=274.56
+xrl rl gdl vss sky130_fd_pr__res_high_po w=5.73 l=7
 xc1 gdl nc1 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xs1 nc1 tap1 vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=4.64 as=4.64 pd=34.32 ps=34.32
 xc2 gdl nc2 sky130_fd_pr__cap_mim_m3_1 w=32 l=32

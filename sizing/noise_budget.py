@@ -42,8 +42,9 @@ GROUPS = ("auxiliary pair", "tail", "fold sources", "fold cascodes", "nmos load"
           "dled bias", "mean loop", "resistors", "tia", "bias", "dac", "sensor", "other")
 
 
-def header(corner):
-    process, passives, rescap, temperature, vdd = CORNERS[corner]
+def header(corner, vdd=None):
+    process, passives, rescap, temperature, corner_vdd = CORNERS[corner]
+    vdd = corner_vdd if vdd is None else vdd
     base = f"{os.environ.get('PDK_ROOT', '/opt/pdk')}/sky130A/libs.tech/combined"
     parts = [f"continuous/parameters_fet_{process}", f"continuous/parameters_res_{passives}",
              f"continuous/parameters_cap_{passives}", "continuous/models_global", "continuous/models_fet",
@@ -68,13 +69,13 @@ def bench_text(path, title=True):
     return "\n".join(lines)
 
 
-def write_deck(folder, corner, cells, bench="noise"):
+def write_deck(folder, corner, cells, bench="noise", vdd=None):
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
     includes = [cells[name] for name in CELLS] + [ROOT / "build" / "ct_ctrl.spice", library]
     for path in includes:
         if not Path(path).exists():
             raise FileNotFoundError(f"{path} is missing")
-    text = [f"noise budget at {corner}", header(corner)]
+    text = [f"noise budget at {corner}", header(corner, vdd)]
     text += [f".include {Path(path).resolve()}" for path in includes]
     text.append(bench_text(ROOT / "benches" / f"{bench}.spice"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -219,6 +220,7 @@ def main(argv=None):
                         help="ct_dled netlist, e.g. the extracted one in a signoff run folder's netlists/")
     parser.add_argument("--cell", action="append", default=[], metavar="NAME=PATH",
                         help="use another netlist for one cell")
+    parser.add_argument("--vdd", type=float, help="supply in V in place of the corner's own")
     parser.add_argument("--read", action="store_true", help="read an earlier run in --out without running")
     args = parser.parse_args(argv)
 
@@ -231,9 +233,10 @@ def main(argv=None):
         cells[name] = Path(path)
 
     if not args.read:
-        write_deck(args.out, args.corner, cells)
+        write_deck(args.out, args.corner, cells, vdd=args.vdd)
         run(args.out)
-    print(f"{args.corner}, ct_dled from {cells['ct_dled']}, conveyor from {cells['ct_conveyor']}")
+    supply = f" at {args.vdd} V" if args.vdd is not None else ""
+    print(f"{args.corner}{supply}, ct_dled from {cells['ct_dled']}, conveyor from {cells['ct_conveyor']}")
     report(*budget(args.out, cells["ct_dled"]))
 
 

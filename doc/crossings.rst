@@ -71,7 +71,7 @@ Running
 
 ``make crossings`` runs the benches with ``signoff sim`` into ``build/crossings``, keeps the command's
 output in ``build/crossings.log``, and writes ``doc/crossings_table.rst`` from both with
-``python3 -m ct.results --crossings``. The run took 6 minutes with ``CROSSING_JOBS=8``. The target
+``python3 -m ct.results --crossings``. The run took 3 minutes with ``CROSSING_JOBS=8``. The target
 writes the table when rows are missed, and then fails. A figure that a bench did not print shows
 "no figure" in the table.
 
@@ -83,16 +83,15 @@ Results
 Findings
 --------
 
-In the run named above (commit 14b8a07, after the repair of supply coupling at ff and 85 C, ct_dled
-extracted, the other blocks as schematics with estimated wire loads), every row held at every
-crossing except one.
+In the run named above (commit f15da7c, ct_dled extracted, the other blocks as schematics with
+estimated wire loads), every row held at every crossing except one.
 
-delay_lowest reads 0.397 ns at fast_hot and 0.354 ns at fast_high_rc against 0.25 ns (0.429 and
-0.324 ns before the repair), while the sign-off corners read 0.220 ns at most. The inverting
+delay_lowest reads 0.394 ns at fast_hot and 0.335 ns at fast_high_rc against 0.25 ns, while the
+sign-off corners read 0.223 ns at most. The inverting
 mirror's lag grows with temperature faster than the direct gate's stand-in, and the half-size
 mirror with its balance capacitor lags more than the full-size one did. The attempts to make the
 stand-in follow the transistors are in the design notes, and the case is listed in signoff/pending.
 
-timing_threshold reads 60.3 to 62.2 p.e. Every crossing gave exactly one firing, 3.02 to 3.43 ns
+timing_threshold reads 60.7 to 62.2 p.e. Every crossing gave exactly one firing, 3.02 to 3.59 ns
 after the MIP started. The discriminator's hold reads 28.6 to 35.1 ns and its input capacitance
-43.3 fF at most, the conveyor's phase margin 48.7 degrees at least, and the power 8.95 mW at most.
+43.3 fF at most, the conveyor's phase margin 48.8 degrees at least, and the power 8.95 mW at most.

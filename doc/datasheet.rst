@@ -100,7 +100,7 @@ Operating conditions
 Operating figures at the typical corner
 ---------------------------------------
 
-The figures below come from the whole run of ``signoff run signoff/channel.toml`` on commit 18ff750
+The figures below come from the whole run of ``signoff run signoff/channel.toml`` on commit f15da7c
 on 22 December 2026, with ct_dled extracted.
 
 .. list-table::
@@ -110,16 +110,16 @@ on 22 December 2026, with ct_dled extracted.
      - Value
      - Source
    * - One p.e. at ``vo``, delay code 2
-     - 0.78 mV (0.66 to 1.24 mV over the corners)
+     - 0.95 mV (0.85 to 1.34 mV over the corners)
      - timing bench, ``pe_mv``
    * - Direct-path transimpedance R_T
-     - 1.25 kOhm
+     - 1.24 kOhm
      - cancel bench, ``rt_ohm``
    * - Threshold code for 60 p.e., delay code 2
-     - 30 (62.0 p.e.), trip point 60.8 p.e.
+     - 34 (61.8 p.e.), trip point 60.8 p.e.
      - timing bench
    * - Dark baseline rms at ``vo``, delay code 2
-     - 10.1 mV over 50 to 250 ns (about 13 p.e.)
+     - 12.7 mV over 50 to 250 ns (about 13 p.e.)
      - dark record of the timing bench (``dark.txt``)
    * - Supply current
      - 5.22 mA
@@ -137,12 +137,14 @@ the samples where the row has them. The crossings outside CI are in the crossing
 
 .. include:: results.rst
 
-Noise at ss_hot is 8.5 uA^2 in the row's own terms, of which the auxiliary pair gives 3.3, the
-fold sources and load 1.0, the DLED's devices 3.0 and the TIA 0.5. Supply coupling is largest at
-ff, 85 C and 1.71 V (1.92 uA), where the DLED's inverting mirror gives 1.3 uA and the conveyor's
-fold sources 0.6 uA, partly cancelled by the TIA and the common gate's bias source. At tt the same
-two paths give about 0.5 uA each. The design notes give the budget per source and each path's
-share.
+Noise at ss_hot is 7.0 uA^2 (2.65 uA) in the row's own terms at 1.71 V and 7.6 uA^2 (2.77 uA) at
+1.89 V. At 1.71 V the auxiliary pair gives 3.0, the fold sources and load 0.9, the DLED's devices
+2.2 and the TIA 0.3. Supply coupling is largest at ff, 85 C and 1.71 V (1.89 uA), where the DLED's
+inverting mirror gives 1.1 uA and the conveyor's fold sources 0.7 uA at the peak, partly cancelled
+by the TIA and the common gate's bias source. At tt (1.21 uA) the largest path is the rest of
+ct_dled beside its mirror (1.6 uA alone), most of it through the PMOS wells of its gate switches,
+which sit on vdd, against the fold sources and the DAC. The design notes give the budget per
+source and each path's share.
 
 Behavioural model
 -----------------
@@ -186,7 +188,7 @@ The 55 GHz dark train at delay code 3 and with the delay path disabled (cancel b
 
 .. image:: mip.png
 
-One MIP at 150 ns in the dark train at delay code 2 with the threshold at 62.0 p.e. (timing bench,
+One MIP at 150 ns in the dark train at delay code 2 with the threshold at 61.8 p.e. (timing bench,
 tt).
 
 .. image:: delay_corners.png
@@ -212,7 +214,7 @@ ss_cold). A MIP's peak passes that range for a few ns, and every function and ti
 it. With 3 mA into ``in`` the conveyor's loop gain falls but its phase margin stays above 57 degrees.
 
 At ff and 85 C, which the specification's ranges allow but the sign-off corners do not hold, code 0
-of the delay reads 0.35 to 0.40 ns on the extracted core against 0.25 ns (crossings document).
+of the delay reads 0.34 to 0.39 ns on the extracted core against 0.25 ns (crossings document).
 
 The benches drive every code pin from an ideal level through 1 kOhm and hold it for the whole run,
 so no pin edge occurs during a record; the response of the channel to a code change is not
@@ -226,8 +228,8 @@ loads, and the logic in the channel benches is the synthesised netlist, not the 
 Mismatch is simulated at the typical corner only, in the rows that carry samples. Noise comes from
 ``.noise`` alone, because the devices are silent in a transient, so the timing records carry the
 sensor's dark and MIP trains but no device noise. The stretch row toa_jitter (30 ps) is missed on
-the model by 4.5 to 9 times, because the dark baseline of about 13 p.e. rms meets a MIP edge
+the model by 5 to 9.3 times, because the dark baseline of about 13 p.e. rms meets a MIP edge
 of finite slope at the 60 p.e. threshold. The timing bench gives the same limit on transistors as
 its dark-count jitter (``jitter_ps``, the dark record's rms at ``vo`` over the MIP's slope at the
-trip point), a figure that gates nothing: 137 ps at tt, 222 ps at ss_hot, 144 ps at ss_cold, 102 ps at ff_cold. Two MIPs 50 ns apart at ss_cold fire twice,
+trip point), a figure that gates nothing: 150 ps at tt, 244 ps at ss_hot, 145 ps at ss_cold, 109 ps at ff_cold. Two MIPs 50 ns apart at ss_cold fire twice,
 each within 3 ns, in a run outside the sign-off that the design notes record.

@@ -101,8 +101,8 @@ the corners, while the stand-in's share moved from 0.10 ns (ff_cold) to 0.41 ns 
 ss_cold and 1.71 V the gate's NMOS has about 0.1 V of overdrive, so the switch resistance, and with
 it the stand-in, grows where the mirror is fastest.
 
-Each gate's PMOS (lvt) is now four times wider (64 um), so the switch resistance is small beside the
-resistor and follows the PMOS mobility, and the stand-in was 0.29 pF (12 um square). With the tap
+Each gate's PMOS (lvt) was made four times wider (64 um; 128 um since the note on noise over the
+supply), so the switch resistance is small beside the resistor and follows the PMOS mobility, and the stand-in was 0.29 pF (12 um square). With the tap
 capacitors of the next note, the delay bench (``signoff sim signoff/channel.toml delay``, schematic)
 read:
 
@@ -159,9 +159,11 @@ with the code-2 delay, because the cancelled response keeps more of each pulse. 
 first-cut front end at ss_hot (noise bench, schematic) the figure read 4.57 uA with code 2 at
 0.55 ns at tt, 4.07 uA at 0.66 ns and 3.76 uA at 0.74 ns. The code-3 delay sets the cancellation
 ratio, which grows with it: code 3 at 0.87 ns at tt gave 0.40 at ss_cold, against 0.26 at 0.75 ns.
-The taps now put code 2 at 0.69 ns and code 3 just above it at 0.78 ns at tt (MIMs of 20, 32 and
+The taps then put code 2 at 0.69 ns and code 3 just above it at 0.78 ns at tt (MIMs of 20, 32 and
 37 um square), which gave 3.93 uA of noise at ss_hot and a cancellation ratio of 0.33 at ss_cold
-(0.34 at most over the ten mismatch samples). Code 1 sits between code 0 and code 2 at 0.44 ns.
+(0.34 at most over the ten mismatch samples), with code 1 at 0.44 ns. The same capacitors behind
+the longer gate resistors of the note on noise over the supply put codes 1 to 3 at 0.57, 0.89 and
+0.99 ns at tt (``signoff run signoff/channel.toml`` on commit f15da7c).
 
 Mirror pair headroom at MIP currents
 ------------------------------------
@@ -1067,14 +1069,101 @@ source and -0.10 from the TIA. In the same run code 0 of the delay reads 0.215 n
 The conveyor's margin is 48.7 degrees at ss_cold (49.7 before), because the fold sources there now
 keep 0.4 V of Vsd and the crossover rose from 71 to 80 MHz, and noise reads 2.92 uA at ss_hot.
 
+Noise over the supply at ss and 85 C
+------------------------------------
+
+The noise row names the slow process and 85 C, so it holds over the whole supply range, and the row
+``noise_supply`` runs the noise bench there at 1.8 and 1.89 V. On commit 91bf449 it read 2.92, 3.07
+and 3.21 uA at 1.71, 1.8 and 1.89 V (``signoff sim signoff/channel.toml noise --corner ss_hot --at
+vdd=1.71,1.8,1.89``, ct_dled extracted). The code-2 peak fell from 527 to 496 Ohm over that range,
+because code 2 fell from 1.03 to 0.88 ns (delay bench, same run). Each DLED gate switch was a
+16 um NMOS beside a 64 um PMOS. The NMOS has its gate on vdd and its source on ``iin`` (0.88 V), so
+at ss and 85 C its body effect left it at 0.66 mS at 1.71 V and 3.6 mS at 1.89 V, and the switch
+went from 4.0 to 6.8 mS (operating points of the noise deck).
+
+The repair: each gate's PMOS is 128 um and its NMOS 4 um, so the switch follows ``iin``'s level
+rather than vdd; the gate resistors are 7 um long (from 3 um) to lengthen code 2; and the stand-in
+on the direct gate is 14.5 um square (from 15.75 um) to keep code 0. Each candidate below was
+applied to commit 91bf449 and run with the delay and noise benches (ct_dled extracted). Code 0 is
+given at ss_cold, where delay_lead is closest, and at ff, 85 C, 1.71 V with low passives, the
+crossing listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Candidate
+     - Code 2 at ss_hot, 1.71 and 1.89 V (ns)
+     - Noise at 1.71, 1.8 and 1.89 V (uA)
+     - Code 0 at ss_cold and at ff, 85 C (ns)
+     - Kept
+   * - before (91bf449)
+     - 1.03, 0.88
+     - 2.92, 3.07, 3.21
+     - 0.052, 0.397
+     - 
+   * - 1: switches only, resistors 3 um
+     - 0.93, 0.86
+     - 3.18, 3.21, 3.24
+     - 0.098, 0.401
+     - no
+   * - 2: 1 with resistors 5 um
+     - 1.05, 0.97
+     - 2.89, 2.93, 2.98
+     - 0.065, 0.380
+     - no
+   * - 3: 1 with resistors 6 um
+     - 1.10, 1.02
+     - 2.78, 2.83, 2.88
+     - 0.050, 0.369
+     - no
+   * - 4: 1 with resistors 7 um
+     - 1.15, 1.06
+     - 2.68, 2.74, 2.79
+     - 0.035, 0.359
+     - no: function_code0 gave one firing at ff_cold
+   * - 5: 1 with resistors 8 um
+     - 1.20, 1.10
+     - 2.60, 2.66, 2.71
+     - 0.022, 0.349
+     - no: delay_lead at its edge
+   * - 6: 4 with the stand-in at 14.5 um square
+     - 1.20, 1.10
+     - 2.65, 2.71, 2.77
+     - 0.088, 0.394
+     - yes
+   * - 7: 6 with the switches' PMOS wells on ``iin``
+     - 1.22, 1.14
+     - 2.70, 2.76, 2.81
+     - 0.104, 0.405
+     - no: supply 1.91 uA at ss_hot
+
+Candidate 4 shortened code 0 at ff_cold to 0.172 ns, and its p.e. to 0.174 mV, and in the whole
+channel run the second MIP of function_code0, on the baseline that the first one's tail depresses
+by about 40 mV, peaked 3 mV short of the trip point. The stand-in at 14.5 um square restores code 0
+there (0.202 ns) and the second MIP clears the trip point by 2.3 mV (2.2 mV on 91bf449); at 14 and
+13.5 um square code 0 at ss_hot read 0.245 and 0.267 ns, at or over delay_lowest.
+
+The gate switches' PMOS wells sit on vdd, and with the wider PMOS they carry a supply path of their
+own: the rest of ct_dled, with the mirror taken out, gives 1.6 uA alone at tt and at ss_hot
+(``sizing/supply_paths.py``, extracted), and 0.12 uA at ss_hot once the wells are on ``iin``
+(candidate 7).
+At ss_hot that path cancels part of the mirror's and the fold sources', and without it the peak
+rose from 1.60 to 1.91 uA, so the wells stay on vdd.
+
+``signoff run signoff/channel.toml`` on commit f15da7c met every row: noise 2.65, 2.71 and 2.77 uA
+at 1.71, 1.8 and 1.89 V; code 0 from 0.088 ns (ss_cold) to 0.223 ns (ss_hot); supply coupling
+1.21 uA at tt, 1.60 uA at ss_hot and 1.89 uA at ff, 85 C and 1.71 V; the cancellation ratio 0.34 at
+ss_cold (0.31 before), the longer code 3 cancelling less. ``make crossings`` on the same commit read
+code 0 at 0.394 and 0.335 ns at the two fast, hot crossings.
+
 Noise budget
 ------------
 
 The noise row's figure at ss_hot is the output noise to 1 GHz over the code-2 peak. The budget
 below is ``sizing/noise_budget.py`` at ss_hot, in uA^2 in the row's own terms. Before the revision
-it reproduced the bench exactly (3.7429 uA, 613.9 Ohm); the last column is the circuit of commit
-18ff750 with the DLED core extracted by ``signoff run signoff/channel.toml``, which it also
-reproduces exactly.
+it reproduced the bench exactly (3.7429 uA, 613.9 Ohm). The last two columns are the circuit of
+commit f15da7c at 1.71 and 1.89 V (``--vdd``) with the DLED core extracted by ``signoff run
+signoff/channel.toml``, and they reproduce that run's noise and noise_supply figures exactly.
 
 .. list-table::
    :header-rows: 1
@@ -1082,63 +1171,90 @@ reproduces exactly.
    * - Source
      - Before (745bf3a)
      - Quieter conveyor (59afd76)
-     - Final (18ff750)
+     - Supply repair (18ff750)
+     - Final, 1.71 V (f15da7c)
+     - Final, 1.89 V (f15da7c)
    * - auxiliary pair
      - 5.69
      - 3.36
      - 3.28
+     - 2.96
+     - 3.47
    * - tail, fold cascodes
      - 0.07
      - 0.21
      - 0.07
+     - 0.06
+     - 0.05
    * - fold sources
      - 0.93
      - 0.57
      - 0.81
+     - 0.73
+     - 0.87
    * - NMOS load
      - 1.07
      - 0.29
      - 0.22
+     - 0.19
+     - 0.20
    * - common gate, its bias, conveyor bias and clamp
      - 0.16
      - 0.11
      - 0.21
+     - 0.18
+     - 0.19
    * - DLED copies, diode and inverting mirror
      - 4.20
      - 3.54
      - 2.64
+     - 1.88
+     - 1.84
    * - DLED gate resistors and switches
      - 1.14
      - 0.96
      - 0.35
+     - 0.32
+     - 0.32
    * - mean loop
      - none
      - none
      - 0.03
+     - 0.02
+     - 0.02
    * - TIA
      - 0.39
      - 0.33
      - 0.48
+     - 0.34
+     - 0.31
    * - resistors, bias, DAC, sensor
      - 0.37
      - 0.37
      - 0.43
+     - 0.36
+     - 0.37
    * - total
      - 14.01 (3.74 uA)
      - 9.74 (3.12 uA)
      - 8.51 (2.92 uA)
+     - 7.04 (2.65 uA)
+     - 7.65 (2.77 uA)
    * - code-2 peak
      - 614 Ohm
      - 668 Ohm
      - 527 Ohm
+     - 625 Ohm
+     - 646 Ohm
 
 In the conveyor candidate the wider auxiliary pair (m = 40 at the same current, gm/ID about 22)
 took its share from 5.69 to 3.36 uA^2 and the lvt load its share from 1.07 to 0.29 uA^2. The
 half-size DLED took the DLED's devices from 4.50 to 2.81 uA^2 although the peak fell. The pair's
 cascodes and the 2.6 pF compensation capacitor, which the supply row needed, lowered the peak from
-627 Ohm (f55ac04, 2.65 uA) to 546 Ohm, and the figure rose to 2.89 uA. On commit 18ff750 the
-figure is 2.92 uA, 0.08 uA under the limit. About 47 % of the total lies above 100 MHz, where the
-TIA's part is almost all of its share.
+627 Ohm (f55ac04, 2.65 uA) to 546 Ohm, and the figure rose to 2.89 uA. On commit f15da7c the
+figure is 2.65 uA at 1.71 V and 2.77 uA at 1.89 V. Most of the rise is the auxiliary pair's, of
+which 31 % lies above 100 MHz at 1.89 V against 26 % at 1.71 V. About 42 % of the total at 1.71 V
+and 44 % at 1.89 V lies above 100 MHz, where the TIA's part is almost all of its share.
 
 Failures met in the benches during the revision
 -----------------------------------------------
@@ -1162,12 +1278,12 @@ failed before.
 Margins
 -------
 
-The binding rows of the specification and the project's row at ff and 85 C, with the worst figure
-of ``signoff run signoff/channel.toml`` on commit 18ff750 and its margin to the limit. The rows
-of exactly one firing, the logic's rows and the start rows have no margin to give. Noise,
-supply coupling at ff and 85 C, power and the conveyor's phase margin are under the 10 % that the
-team aims for. The noise row's margin is set by the auxiliary pair and the DLED's devices against
-the code-2 peak (noise budget above).
+The binding rows of the specification and the project's rows at ff and 85 C and over the supply at
+ss and 85 C, with the worst figure of ``signoff run signoff/channel.toml`` on commit f15da7c and its
+margin to the limit. The rows of exactly one firing, the logic's rows and the start rows have no
+margin to give. Supply coupling at ff and 85 C, power, noise over the supply and the conveyor's phase
+margin are under the 10 % that the team aims for. The noise rows' margin is set by the auxiliary
+pair and the DLED's devices against the code-2 peak (noise budget above).
 
 .. list-table::
    :header-rows: 1
@@ -1178,55 +1294,59 @@ the code-2 peak (noise budget above).
      - Margin
    * - timing
      - at most 5 ns
-     - 3.51 ns (ss_hot)
-     - 30 %
+     - 3.58 ns (ss_hot)
+     - 28 %
    * - timing_threshold
      - 60 to 66 p.e.
-     - 60.06 p.e. (ss_cold), 63.27 p.e. (ss_hot)
+     - 61.32 p.e. (ss_hot) to 62.25 p.e. (ff_cold)
      - the lowest code at or above 60
    * - cancellation
      - at most 0.5
-     - 0.315 (ss_cold)
-     - 37 %
+     - 0.341 (ss_cold)
+     - 32 %
    * - cancellation_mismatch
      - at most 0.5
-     - 0.228 (tt, sample 7)
-     - 54 %
+     - 0.291 (tt, sample 4)
+     - 42 %
    * - delay_lowest
      - at most 0.25 ns
-     - 0.220 ns (tt)
-     - 12 %
+     - 0.223 ns (ss_hot)
+     - 11 %
    * - delay_highest
      - at least 0.45 ns
-     - 0.620 ns (ff_cold)
-     - 38 %
+     - 0.786 ns (ff_cold)
+     - 75 %
    * - delay_monotonic
      - at least 0.001 ns
-     - 0.063 ns (ff_cold)
-     - 63 times
+     - 0.082 ns (ff_cold)
+     - 82 times
    * - input_impedance
      - at most 20 Ohm
-     - 2.74 Ohm (ss_hot)
+     - 2.73 Ohm (ss_hot)
      - 86 %
    * - noise
      - at most 3 uA
-     - 2.92 uA (ss_hot)
-     - 3 %
+     - 2.65 uA (ss_hot)
+     - 12 %
+   * - noise_supply
+     - at most 3 uA
+     - 2.77 uA (ss_hot, 1.89 V)
+     - 8 %
    * - supply_coupling
      - at most 2 uA
-     - 1.46 uA (ss_hot)
-     - 27 %
+     - 1.60 uA (ss_hot)
+     - 20 %
    * - supply_coupling_hot
      - at most 2 uA
-     - 1.92 uA (ff, 85 C, 1.71 V)
-     - 4 %
+     - 1.89 uA (ff, 85 C, 1.71 V)
+     - 5 %
    * - power
      - at most 10 mW
      - 9.39 mW (tt)
      - 6 %
    * - conveyor_stability
      - at least 45 deg
-     - 48.7 deg (ss_cold)
+     - 48.8 deg (ss_cold)
      - 8 %
    * - tia_stability
      - at least 45 deg
@@ -1234,12 +1354,12 @@ the code-2 peak (noise budget above).
      - 86 %
    * - model_agreement
      - at most 15 %
-     - 5.65 % (ff_cold)
-     - 62 %
+     - 4.48 % (ss_hot)
+     - 70 %
    * - toa_jitter (stretch)
      - at most 30 ps
-     - 272 ps (ss_hot)
-     - missed, 9 times the limit
+     - 279 ps (ss_hot)
+     - missed, 9.3 times the limit
 
 Attempts on the rows still open
 -------------------------------

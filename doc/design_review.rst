@@ -224,7 +224,7 @@ one-line changes to the measurement code run against its tests.
      - The noise row read 4.18 uA at ss_hot, because it divides by the code-2 peak, about a fifth
        of the direct one.
      - breaks noise
-     - Code 2 now sits at 0.69 ns at tt, which raises the divisor, and the folded amplifier
+     - Code 2 moved to 0.69 ns at tt, which raises the divisor, and the folded amplifier
        lowered the conveyor's share. The row reads 3.74 uA. A faster conveyor loop raised the
        divisor further only by losing phase margin. Three attempts are recorded and the row stays
        open.
@@ -289,6 +289,12 @@ one-line changes to the measurement code run against its tests.
      - breaks supply_coupling
      - More Vsd for the mains, ``vcp`` tracking vdd, ``vcf`` from a replica of ``g``.
      - row ``supply_coupling_hot``
+   * - B10
+     - At ss and 85 C noise read 3.21 uA at 1.89 V: the gate switches' NMOS followed vdd and
+       shortened code 2.
+     - breaks noise
+     - PMOS-led switches, 7 um gate resistors, stand-in re-centred.
+     - row ``noise_supply``
 
 Review of the amended plan
 --------------------------

@@ -131,7 +131,7 @@ code the lowest at or above 60 p.e. It plays 50 dark records (seeds 7001 to 7050
 the mean shape at 150 ns, its 6000 p.e. as a smooth exponential current of 40 ns with no photon
 noise. ``toa_rms_ps`` is the rms spread of the first firing after 150 ns over the 50 records.
 
-``signoff run signoff/channel.toml`` on commit 18ff750 (ct_dled extracted) gave the figures below.
+``signoff run signoff/channel.toml`` on commit f15da7c (ct_dled extracted) gave the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -145,40 +145,40 @@ noise. ``toa_rms_ps`` is the rms spread of the first firing after 150 ns over th
      - toa mean (ns)
      - toa_rms_ps
    * - tt
-     - 0.2341
-     - 0.2244
-     - 4.35
-     - 0.773
-     - 30 (62.4)
-     - 3.71
-     - 188
-   * - ss_hot
-     - 0.2596
-     - 0.2471
-     - 5.05
-     - 0.776
-     - 24 (60.6)
-     - 4.36
-     - 272
-   * - ss_cold
-     - 0.3290
-     - 0.3146
-     - 4.59
-     - 1.232
-     - 41 (60.6)
-     - 4.07
+     - 0.2976
+     - 0.2878
+     - 3.41
+     - 0.941
+     - 34 (62.4)
+     - 3.86
      - 202
+   * - ss_hot
+     - 0.3099
+     - 0.2966
+     - 4.48
+     - 0.898
+     - 27 (62.6)
+     - 4.51
+     - 279
+   * - ss_cold
+     - 0.3535
+     - 0.3407
+     - 3.78
+     - 1.331
+     - 43 (60.5)
+     - 4.09
+     - 203
    * - ff_cold
-     - 0.2072
-     - 0.1961
-     - 5.65
-     - 0.665
-     - 34 (60.4)
-     - 3.07
-     - 135
+     - 0.2747
+     - 0.2631
+     - 4.41
+     - 0.850
+     - 39 (60.2)
+     - 3.22
+     - 149
 
 The row model_agreement (at most 15 %) is met at every corner. The stretch row toa_jitter (at most
-30 ps) is missed by 4.5 to 9 times. A run takes a few minutes a corner, most of it the two
+30 ps) is missed by 5 to 9.3 times. A run takes a few minutes a corner, most of it the two
 transistor records.
 
 The bench prints each parameter as ``param_NAME`` in SI units and the rms error of each fit

@@ -64,7 +64,8 @@ Pins
    * - thr0 to thr5
      - input
      - CMOS
-     - threshold code, thr5 the MSB; about 1 uA at ``sum`` a step
+     - threshold code, thr5 the MSB; about 1 uA at ``sum`` a step. The code for 60 p.e. depends on
+       supply and temperature, so it is set at the operating supply and temperature.
    * - ibias
      - input
      - 20 uA into the pin
@@ -138,10 +139,11 @@ the samples where the row has them. The crossings outside CI are in the crossing
 .. include:: results.rst
 
 Noise at ss_hot is 7.0 uA^2 (2.65 uA) in the row's own terms at 1.71 V and 7.6 uA^2 (2.77 uA) at
-1.89 V. At 1.71 V the auxiliary pair gives 3.0, the fold sources and load 0.9, the DLED's devices
-2.2 and the TIA 0.3. Supply coupling is largest at ff, 85 C and 1.71 V (1.89 uA), where the DLED's
-inverting mirror gives 1.1 uA and the conveyor's fold sources 0.7 uA at the peak, partly cancelled
-by the TIA and the common gate's bias source. At tt (1.21 uA) the largest path is the rest of
+1.89 V. Noise is integrated from 1 MHz to 1 GHz, and the transfer's test current enters at in,
+beside the sensor. At 1.71 V the auxiliary pair gives 3.0, the fold sources and load 0.9, the
+DLED's devices 2.2 and the TIA 0.3. Supply coupling is largest at ff, 85 C and 1.71 V (1.89 uA),
+where the DLED's inverting mirror gives 1.1 uA and the conveyor's fold sources 0.7 uA at the peak,
+partly cancelled by the TIA and the common gate's bias source. At tt (1.21 uA) the largest path is the rest of
 ct_dled beside its mirror (1.6 uA alone), most of it through the PMOS wells of its gate switches,
 which sit on vdd, against the fold sources and the DAC. The design notes give the budget per
 source and each path's share.
@@ -194,8 +196,9 @@ tt).
 .. image:: delay_corners.png
 
 The delay of the delayed copy behind the direct one at each code, each copy at 50 % of its own peak,
-at the four sign-off corners (delay bench, extracted ct_dled). The dotted lines are the
-specification's 0.25 ns for code 0 and 0.45 ns for code 3.
+at the four sign-off corners (delay bench, extracted ct_dled). Both copies are read at vo: the
+direct one with the delay path disabled, the delayed one as that less vo at the code. The dotted
+lines are the specification's 0.25 ns for code 0 and 0.45 ns for code 3.
 
 .. image:: core_layout.png
 
@@ -211,7 +214,8 @@ The channel is linear up to about 2 mA of input current above the mean dark curr
 the delayed copy's NMOS cascode leaves saturation, because it shares vdd less the PMOS diode's Vsg
 with its main, and the mirror pair's residual moves ``vo`` (59 mV for 2 mA and 195 mV for 3 mA at
 ss_cold). A MIP's peak passes that range for a few ns, and every function and timing row holds with
-it. With 3 mA into ``in`` the conveyor's loop gain falls but its phase margin stays above 57 degrees.
+it. With 3 mA into ``in`` the conveyor's phase margin stays above 45 degrees at the four sign-off
+corners and falls below 45 degrees at ff and 85 C, where the loop rings but does not oscillate.
 
 At ff and 85 C, which the specification's ranges allow but the sign-off corners do not hold, code 0
 of the delay reads 0.34 to 0.39 ns on the extracted core against 0.25 ns (crossings document).
@@ -231,5 +235,5 @@ sensor's dark and MIP trains but no device noise. The stretch row toa_jitter (30
 the model by 5 to 9.3 times, because the dark baseline of about 13 p.e. rms meets a MIP edge
 of finite slope at the 60 p.e. threshold. The timing bench gives the same limit on transistors as
 its dark-count jitter (``jitter_ps``, the dark record's rms at ``vo`` over the MIP's slope at the
-trip point), a figure that gates nothing: 150 ps at tt, 244 ps at ss_hot, 145 ps at ss_cold, 109 ps at ff_cold. Two MIPs 50 ns apart at ss_cold fire twice,
-each within 3 ns, in a run outside the sign-off that the design notes record.
+trip point), a figure that gates nothing: 150 ps at tt, 244 ps at ss_hot, 145 ps at ss_cold, 109 ps
+at ff_cold. A second MIP 50 ns after a first is not reliably timed: at tt it can be missed.

@@ -403,8 +403,9 @@ calculation, with no simulation.
      - The standing current is 0.58 mA, and a shunt at ``iout`` takes what exceeds the chain's
        ceiling. The delayed copy's cascode stays as wide as the direct one's, because a MIP drives
        both mains into triode, and the discriminator's hysteresis of about 50 mV holds through the
-       undershoot that follows the clipped MIP (design notes). Two MIPs 50 ns apart at ss_cold fire
-       twice, each within 3 ns; the common gate still leaves saturation about 5 ns after a MIP's
+       undershoot that follows the clipped MIP (design notes). On one train two MIPs 50 ns apart at
+       ss_cold fired twice, each within 3 ns, but a second MIP 50 ns after a first is not reliably
+       timed; the common gate still leaves saturation about 5 ns after a MIP's
        onset, after the firing.
      - ``timing``, ``twomip`` (function_code0) and ``timing_slow`` at every corner; the 50 ns two-MIP run at ss_cold (design notes)
    * - R2

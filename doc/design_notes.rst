@@ -102,9 +102,9 @@ ss_cold and 1.71 V the gate's NMOS has about 0.1 V of overdrive, so the switch r
 it the stand-in, grows where the mirror is fastest.
 
 Each gate's PMOS (lvt) was made four times wider (64 um; 128 um since the note on noise over the
-supply), so the switch resistance is small beside the resistor and follows the PMOS mobility, and the stand-in was 0.29 pF (12 um square). With the tap
-capacitors of the next note, the delay bench (``signoff sim signoff/channel.toml delay``, schematic)
-read:
+supply), so the switch resistance is small beside the resistor and follows the PMOS mobility, and
+the stand-in was 0.29 pF (12 um square). With the tap capacitors of the next note, the delay bench
+(``signoff sim signoff/channel.toml delay``, schematic) read:
 
 .. list-table::
    :header-rows: 1
@@ -1146,9 +1146,8 @@ there (0.202 ns) and the second MIP clears the trip point by 2.3 mV (2.2 mV on 9
 The gate switches' PMOS wells sit on vdd, and with the wider PMOS they carry a supply path of their
 own: the rest of ct_dled, with the mirror taken out, gives 1.6 uA alone at tt and at ss_hot
 (``sizing/supply_paths.py``, extracted), and 0.12 uA at ss_hot once the wells are on ``iin``
-(candidate 7).
-At ss_hot that path cancels part of the mirror's and the fold sources', and without it the peak
-rose from 1.60 to 1.91 uA, so the wells stay on vdd.
+(candidate 7). At ss_hot that path cancels part of the mirror's and the fold sources', and without
+it the peak rose from 1.60 to 1.91 uA, so the wells stay on vdd.
 
 ``signoff run signoff/channel.toml`` on commit f15da7c met every row: noise 2.65, 2.71 and 2.77 uA
 at 1.71, 1.8 and 1.89 V; code 0 from 0.088 ns (ss_cold) to 0.223 ns (ss_hot); supply coupling

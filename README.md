@@ -82,10 +82,10 @@ From the run `signoff run signoff/channel.toml` on commit f15da7c, whose values 
 
 <!-- end of results -->
 
-The whole `.ci/run` took 37.6 minutes in a clean clone of commit 104273c on this machine's 8 cores,
-with an empty HOME and nothing else running (pytest, then the sign-off runs of the channel, 26
-minutes for its rows and 8 for its planted faults, and of the drawn core, 2 minutes), over the 30
-minutes that CI aims at. The timing bench at one corner took 5.7 minutes in that run.
+The whole `.ci/run` took 20.2 minutes in a clean clone of commit 51f24d9 on this machine's 8 cores,
+with an empty HOME and nothing else running (pytest, then the sign-off runs of the channel, 14
+minutes for its rows and 5 for its planted faults, and of the drawn core, 1 minute), within the 30
+minutes that CI aims at. The timing bench at one corner took 2.7 minutes in that run.
 
 ## Use
 

@@ -50,7 +50,7 @@ xcbp vcp vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * on, so that a wide one makes the delays follow vdd.
 xsdn iin vdd rd vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xsdp iin vss rd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=32 ad=37.12 as=37.12 pd=274.56 ps=274.56
-* 7 um long: with the switch it sets code 2, whose length the noise row needs (its peak grows with it)
+* 7 um long: with the switch, it sets the code delays that the tap capacitors below are chosen for
 xrd rd gdd vss sky130_fd_pr__res_high_po w=5.73 l=7
 * stands for the inverting mirror's lag, so that the delayed copy trails at code 0 at every corner
 xcd gdd vss sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5

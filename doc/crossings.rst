@@ -87,10 +87,10 @@ In the run named above (commit f15da7c, ct_dled extracted, the other blocks as s
 estimated wire loads), every row held at every crossing except one.
 
 delay_lowest reads 0.394 ns at fast_hot and 0.335 ns at fast_high_rc against 0.25 ns, while the
-sign-off corners read 0.223 ns at most. The inverting
-mirror's lag grows with temperature faster than the direct gate's stand-in, and the half-size
-mirror with its balance capacitor lags more than the full-size one did. The attempts to make the
-stand-in follow the transistors are in the design notes, and the case is listed in signoff/pending.
+sign-off corners read 0.223 ns at most. The inverting mirror's lag grows with temperature faster
+than the direct gate's stand-in, and the half-size mirror with its balance capacitor lags more than
+the full-size one did. The attempts to make the stand-in follow the transistors are in the design
+notes, and the case is listed in signoff/pending.
 
 timing_threshold reads 60.7 to 62.2 p.e. Every crossing gave exactly one firing, 3.02 to 3.59 ns
 after the MIP started. The discriminator's hold reads 28.6 to 35.1 ns and its input capacitance

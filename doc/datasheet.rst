@@ -143,10 +143,10 @@ Noise at ss_hot is 7.0 uA^2 (2.65 uA) in the row's own terms at 1.71 V and 7.6 u
 beside the sensor. At 1.71 V the auxiliary pair gives 3.0, the fold sources and load 0.9, the
 DLED's devices 2.2 and the TIA 0.3. Supply coupling is largest at ff, 85 C and 1.71 V (1.89 uA),
 where the DLED's inverting mirror gives 1.1 uA and the conveyor's fold sources 0.7 uA at the peak,
-partly cancelled by the TIA and the common gate's bias source. At tt (1.21 uA) the largest path is the rest of
-ct_dled beside its mirror (1.6 uA alone), most of it through the PMOS wells of its gate switches,
-which sit on vdd, against the fold sources and the DAC. The design notes give the budget per
-source and each path's share.
+partly cancelled by the TIA and the common gate's bias source. At tt (1.21 uA) the largest path
+is the rest of ct_dled beside its mirror (1.6 uA alone), most of it through the PMOS wells of its
+gate switches, which sit on vdd, against the fold sources and the DAC. The design notes give the
+budget per source and each path's share.
 
 Behavioural model
 -----------------
